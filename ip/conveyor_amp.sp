@@ -1,6 +1,6 @@
 * conveyor amplifier: OTA2, Mf park and the WE ties
 
-.subckt conveyor_amp AVDD VSS WE VWE GATE VCASP IB2 RUN TIE_N WEAK
+.subckt conveyor_amp AVDD VSS WE VWE GATE VCASP IB2 RUN TIE_N WEAK AZ_N PD
 
 * bias units from the IB2 sink, W/L 4/2 at 87.5 nA each
 xpb1 IB2 IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
