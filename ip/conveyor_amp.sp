@@ -1,95 +1,180 @@
-* conveyor amplifier: OTA2, Mf park and the WE ties
+* conveyor amplifier: auto-zeroed OTA2, Mf park and the WE ties
 
-.subckt conveyor_amp AVDD VSS WE VWE GATE VCASP IB2 RUN TIE_N WEAK AZ_N PD
+* OTA2, a folded cascode with a nulling pair that holds its correction on CAZ.
+* While AZ_N is low, OUT is parted from GATE and an auxiliary pair integrates OUT
+* against the park voltage PK onto CAZ, so the loop settles with OUT at PK and the
+* offset cancelled where the tie holds WE. Until ZERO_N rises, CAZ sits on VWE.
+.subckt ota2 AVDD VSS VWE WE GATE PK IB2 AZ_N ZERO_N PD
 
-* bias units from the IB2 sink, W/L 4/2 at 87.5 nA each
-xpb1 IB2 IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb2 IB2 IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* control inverters
+xpdp PDN PD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpdn PDN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xazp AZ AZ_N AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xazn AZ AZ_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzp ZERO ZERO_N AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xzn ZERO ZERO_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* tail, 14 units (1.2 uA) for GBW in the 100 nA loop
-xpt1 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt2 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt3 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt4 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt5 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt6 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt7 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt8 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt9 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt10 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt11 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt12 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt13 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt14 TAIL IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS bias line on the IB2 sink, lvt W/L 1 units of 175 nA
+* lvt units swing the line by only 0.6 V at wake, and L = 2 keeps the tail's current
+* close to its ratio over the tail's voltage range.
+xpb IB2 IB2 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbo IB2 PDN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* feeds for VBN (2 units) and the NMOS cascode gate (1 unit)
-xpn1 NB IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpn2 NB IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc NCB IB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, ten units (1.75 uA) for gm and noise
+* The tail line PT is fed from NB, so the tail never comes up ahead of the sinks. When it
+* did, it pushed F1 and F2 up to its own level and left the input pair in triode.
+xpt PT PT AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptn PT NB PTA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xptm PTA NB PTB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xptk PTB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpto PT PDN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt1 TAIL PT AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt2 TAIL PT AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt3 TAIL PT AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt4 TAIL PT AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt5 TAIL PT AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sink gate VBN, same stack as the sinks
-xnb1 NB NB NB1 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb2 NB1 NB NB2 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb3 NB2 NB NB3 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb4 NB3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair, 720 um2 a side in weak inversion, about 0.4 mV sigma
+xi1a F1 VWE TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xi2a F2 WE TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xi2b F2 WE TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xi1b F1 VWE TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* NMOS cascode gate, two stacked diodes
-xcn1 NCB NCB NCM VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nulling pair, 52 nA, W/L 1/14 so that it stays fast
+* Full steering moves the input by about 2.5 mV, which bounds how far a drifting
+* correction can take WE, and its gm is 1/45 of the main pair's.
+xtn TN IB2 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xna F1 NG TN TN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnb F2 VWE TN TN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* folding sinks, about 0.95 uA, 90 um2 each and W/L 1/22 for offset
+xs1a F1 NB S1A VSS sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1b S1A NB S1B VSS sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1c S1B NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2a F2 NB S2A VSS sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2b S2A NB S2B VSS sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2c S2B NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascodes, L = 2 for gain
+xnc1 X1 NCB F1 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnc2 OUT NCB F2 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc1 X1 PCB P1 AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc2 OUT PCB P2 AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* load mirror, lvt W/L 1/4, 64 um2 each for offset
+xpl1 P1 X1 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl2 P2 X1 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* folding nodes held low and the load gate high in power-down
+* Left floating, F1 and F2 sit at the tail's level, and at wake the sinks must first pull
+* the input pair's whole triode channel out of them, which took several microseconds.
+* X1 high keeps the loads, and the auxiliary pair's tail, off until the cascodes carry
+* current.
+xf1o F1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xf2o F2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xx1o X1 PDN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* sink gate NB, driven by a follower from a matched reference stack
+* NB carries about 1.5 pF of sink gates. A plain diode fed with half a sink's current
+* took three to four microseconds to bring it up after PD fell; the follower charges it
+* with its full overdrive and then holds it with its own gm. NBR is a one-unit diode
+* of sink density, and the replica XFR in the stack above it matches the follower, whose
+* own one-unit load on NB carries the same current.
+xfg NG1 IB2 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfr NG1 NG1 NBR NBR sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdra NBR NBR NRA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdrb NRA NBR NRB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdrc NRB NBR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xff AVDD NG1 NB NB sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfla NB NB NLA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xflb NLA NB NLB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xflc NLB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnbo NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xngo NG1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* NMOS cascode gate, two stacked diodes on two units
+xfc1 NCB IB2 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfc2 NCB IB2 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcn1 NCB NCB NCM VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn2 NCM NCM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcbo NCB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* PMOS cascode gate, long lvt diode fed from a VBN sink
-xcp1 PCB PCB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcp2 PCB NB PC1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcp3 PC1 NB PC2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcp4 PC2 NB PC3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcp5 PC3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS cascode gate, lvt diode on a two-unit sink
+xcp1 PCB PCB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcp2 PCB NB PCA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcp3 PCA NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* input pair, VWE on the diode side; 4800 um2 per side for offset
-xi1a F1 VWE TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xi2a F2 WE TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xi2b F2 WE TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xi1b F1 VWE TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* auxiliary transconductor, OUT against PK, with its tail on the load gate X1
+* Tying the tail to X1 keeps the pair off until OTA2's output stage is up, so it does not
+* integrate OUT's start-up swing onto CAZ. Its output sinks current while OUT sits above
+* PK, which lowers the correction.
+xat AT X1 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1 AD PK AT AT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa2 AO OUT AT AT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xal1 AD AD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xal2 AO AD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* folding sinks, W/L 0.1 keeps their gm low
-xs1a F1 NB S1A VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs1b S1A NB S1B VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs1c S1B NB S1C VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs1d S1C NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2a F2 NB S2A VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2b S2A NB S2B VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2c S2B NB S2C VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2d S2C NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* OUT held within about 0.2 V of PK while auto-zeroing
+* Without it OUT runs to a rail whenever the correction is more than a few tenths of a
+* millivolt off, the auxiliary pair saturates, and the slow return from the rail made
+* the zero overshoot by about 1 mV at the input. Each clamp device has its body on its
+* gate, so it turns on sharply, and it carries nothing at the null, where OUT and PK
+* differ by the auxiliary pair's offset only.
+xkp OUT AZ KD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkd1 KD KD PK KD sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd2 PK PK KD PK sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascodes, L = 2 for output resistance
-xnc1 X1 NCB F1 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc2 GATE NCB F2 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc1 X1 PCB P1 AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpc2 GATE PCB P2 AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* hold switch as a tee, whose middle goes to VWE while held
+* The switch next to NG then has only the correction across it.
+xh1 AO AZ HM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh2 HM AZ NG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh3 HM AZ_N VWE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* load mirror, lvt W/L 0.15 in two parts for offset and headroom
-xpl1a P1 X1 PL1 AVDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpl1b PL1 X1 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpl2a P2 X1 PL2 AVDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpl2b PL2 X1 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* storage: 10 pF on VWE behind a 70 kohm zero resistor
+* The resistor puts the zero of the auto-zero loop near 1.5e6 rad/s, below its
+* crossover.
+xrz NG CAZ VSS sky130_fd_pr__res_high_po_0p35 l=72
+xcaz CAZ VWE sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 
-* Mf park while RUN is low. GATE is held on a quarter-size replica of Mf fed with one
-* bias unit, so Mf idles near 0.6 uA and OTA2 has a short way to go at the hand-over.
-* Clamping GATE to VSS instead took 6 us at 10 uA and then overshot. The feed comes from
-* IB2, so GATE rests at WE (Mf off) in power-down.
+* CAZ shorted to the nulling reference until ZERO_N rises
+xcs CAZ ZERO VWE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output switch, closed once the correction is held
+xson OUT AZ_N GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsop OUT AZ GATE AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* wire load estimates
+cw_out OUT VSS 5f
+cw_ng NG VSS 5f
+cw_f1 F1 VSS 5f
+cw_f2 F2 VSS 5f
+
+.ends ota2
+
+
+* Mf park while RUN is low. GATE is held on a 7/16-size replica of Mf fed with a quarter
+* unit, so Mf idles near 100 nA, the bottom of the range, where the loop is slowest. The
+* feed comes from IB2, so GATE rests at WE (Mf off) in power-down.
+.subckt conveyor_park AVDD VSS WE GATE PK IB2 RUN
 xrn RUNN RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrp RUNN RUN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpk1 PK PKG AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrep PK PK WE WE sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpk1 PK PKG AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep PK PK WE WE sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.25 ad=0.51 as=0.51 pd=4.08 ps=4.08
 xcl GATE RUNN PK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Feed off while RUN is high: its gate goes to AVDD and PK is shorted to WE. A series
 * switch in the drain instead leaked 5 nA into WE at ff_hot (current that bypasses Mf
-* and never reaches the copy), and at L = 1 it left a floating node that slowed the
-* ss_cold transients thirty-fold.
+* and never reaches the copy).
 xpgn IB2 RUNN PKG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpgp IB2 RUN PKG AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpgu PKG RUNN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpkw PK RUN WE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+cw_pk PK VSS 5f
+.ends conveyor_park
+
+
+.subckt conveyor_ties AVDD VSS WE VWE TIE_N WEAK
 
 * strong tie, about 5 ohm, closed while TIE_N is low. The long pull-down opens it
 * over about 100 ns, which keeps its channel charge from kicking the WE pin.
@@ -119,9 +204,12 @@ xw5 W4 WEAKG W5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58
 xw6 W5 WEAKG W6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xw7 W6 WEAKG W7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xw8 W7 WEAKG VWE VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends conveyor_ties
 
-* wire load estimates
+
+.subckt conveyor_amp AVDD VSS WE VWE GATE VCASP IB2 RUN TIE_N WEAK AZ_N ZERO_N PD
+xota AVDD VSS VWE WE GATE PK IB2 AZ_N ZERO_N PD ota2
+xpark AVDD VSS WE GATE PK IB2 RUN conveyor_park
+xties AVDD VSS WE VWE TIE_N WEAK conveyor_ties
 cw_gate GATE VSS 5f
-cw_f2 F2 VSS 5f
-
 .ends conveyor_amp
