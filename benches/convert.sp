@@ -14,7 +14,7 @@ vpd pd_src 0 0
 
 .control
 save i(vwe_meter) i(vavdd) v(ready) v(xdut.int_rst_n) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(r0) v(r1) v(r2)
-tran 500n 532u
+tran 500n 538u
 meas tran t_start1 when v(xdut.int_rst_n)=0.9 rise=1
 meas tran t_ready1 when v(ready)=0.9 rise=1
 let t_end1 = t_start1 + 256*tclk

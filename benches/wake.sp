@@ -5,8 +5,8 @@ wake: power-down with current flowing, wake, two frames, a third cut short by PD
 .param iin=10u
 .param m=0
 .param t_pd_fall=40.3u
-.param t_pd_rise=1086u
-.param tstop=1110u
+.param t_pd_rise=1092u
+.param tstop=1116u
 .csparam tclk={tclk}
 .csparam frame_iin={iin}
 .csparam frame_dvdd={dvdd}

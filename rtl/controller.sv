@@ -1,18 +1,23 @@
 // Conversion controller of lagless-amp-adc.
-// The controller wakes the channel, hands the working electrode from the strong tie to the
-// conveyor, and then runs back-to-back incremental frames of one reset clock and 256
-// integration clocks. In each frame it opens a window on the first clock of every group of M,
-// swaps the mirror halves once per window, counts the comparator's decisions on the falling
-// edge, and publishes N with the frame's range and a one-clock READY.
+// Power-down doubles as OTA2's auto-zero, and the wake runs on rising CLK edges counted from its
+// release: AZ_N rises half a clock before the hand-over edge, the strong tie opens and the weak
+// tie closes on that edge, and the weak tie opens again at edge 8 for the reset clock, so the
+// first integration clock is edge 9 whatever the hand-over edge.
+// Frames of one reset clock and 256 integration clocks then run back to back, each with a window
+// on the first clock of every group of M, one mirror swap per window and the decisions counted
+// on the falling edge, and each ends by publishing N with its range and a one-clock READY.
 
 `timescale 1ns/1ps
 
-module controller (
+module controller #(
+    parameter int HANDOVER_EDGE = 5
+) (
     input  logic       clk,
     input  logic       reset_n,
     input  logic       pd,
     input  logic [2:0] m_sel,
     input  logic       d,
+    output logic       az_n,
     output logic       tie_n,
     output logic       weak_tie,
     output logic       run,
@@ -24,6 +29,13 @@ module controller (
     output logic [2:0] range_code,
     output logic       ready
 );
+
+    if (HANDOVER_EDGE < 3 || HANDOVER_EDGE > 6) begin : handover_range
+        $error("HANDOVER_EDGE must lie between 3 and 6");
+    end
+
+    localparam logic [3:0] EDGE_BEFORE_HANDOVER = 4'(HANDOVER_EDGE - 1);
+    localparam logic [3:0] LAST_BLANK_EDGE      = 4'd7;
 
     typedef enum logic [1:0] {
         OFF       = 2'd0,
@@ -41,6 +53,23 @@ module controller (
     always_ff @(posedge clk or posedge sleep) begin
         if (sleep) wake_sync <= 2'b00;
         else       wake_sync <= {wake_sync[0], 1'b1};
+    end
+
+    // Number of the last edge since the release, counted behind the synchroniser. It reads 2
+    // from the release to edge 3 and stops at 8, the last edge of the wake.
+    logic [3:0] wake_edge;
+    always_ff @(posedge clk or posedge sleep) begin
+        if (sleep)                                  wake_edge <= 4'd2;
+        else if (wake_sync[1] && wake_edge != 4'd8) wake_edge <= wake_edge + 4'd1;
+    end
+
+    logic handover_next;
+    assign handover_next = wake_sync[1] && (wake_edge == EDGE_BEFORE_HANDOVER);
+
+    // auto-zero hold, half a clock ahead of the hand-over
+    always_ff @(negedge clk or posedge sleep) begin
+        if (sleep)              az_n <= 1'b0;
+        else if (handover_next) az_n <= 1'b1;
     end
 
     // range pins
@@ -64,7 +93,6 @@ module controller (
 
     // sequence
     state_t     state;
-    logic       blank_done;
     logic [7:0] clock_index;
     logic [2:0] m_frame;
     logic [8:0] count;
@@ -93,7 +121,6 @@ module controller (
     always_ff @(posedge clk or posedge sleep) begin
         if (sleep) begin
             state       <= OFF;
-            blank_done  <= 1'b0;
             clock_index <= 8'd0;
             m_frame     <= 3'd0;
             count       <= 9'd0;
@@ -109,8 +136,8 @@ module controller (
             swap_due <= 1'b0;
             case (state)
                 OFF: begin
-                    if (wake_sync[1]) begin
-                        state <= BLANK;
+                    if (handover_next) begin
+                        state    <= BLANK;
                         tie_n    <= 1'b1;
                         weak_tie <= 1'b1;
                         run      <= 1'b1;
@@ -118,8 +145,7 @@ module controller (
                 end
 
                 BLANK: begin
-                    blank_done <= 1'b1;
-                    if (blank_done) begin
+                    if (wake_edge == LAST_BLANK_EDGE) begin
                         state    <= RESET;
                         weak_tie <= 1'b0;
                         m_frame  <= (m_sync > 3'd5) ? 3'd5 : m_sync;
@@ -179,6 +205,32 @@ module controller (
             n          <= count + {8'd0, d_fall};
             range_code <= m_frame;
         end
+    end
+
+    // Every register starts in power-down for simulation. d_cosim solves the analog operating
+    // point with the outputs as they stand before the first event, so they must match it.
+    initial begin
+        wake_sync   = 2'b00;
+        wake_edge   = 4'd2;
+        az_n        = 1'b0;
+        m_meta      = 3'd0;
+        m_sync      = 3'd0;
+        d_fall      = 1'b0;
+        state       = OFF;
+        clock_index = 8'd0;
+        m_frame     = 3'd0;
+        count       = 9'd0;
+        tie_n       = 1'b0;
+        weak_tie    = 1'b0;
+        run         = 1'b0;
+        int_reset_n = 1'b0;
+        mod         = 1'b0;
+        swap_due    = 1'b0;
+        ready       = 1'b0;
+        dem         = 1'b0;
+        cmp_en      = 1'b0;
+        n           = 9'd0;
+        range_code  = 3'd0;
     end
 
 endmodule

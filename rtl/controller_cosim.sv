@@ -3,7 +3,7 @@
 
 module controller_cosim (
     input  logic [6:0]  pins_in,
-    output logic [19:0] pins_out
+    output logic [20:0] pins_out
 );
 
     controller core (
@@ -13,15 +13,16 @@ module controller_cosim (
         .m_sel       (pins_in[5:3]),
         .d           (pins_in[6]),
         .tie_n       (pins_out[0]),
-        .weak_tie        (pins_out[1]),
+        .weak_tie    (pins_out[1]),
         .run         (pins_out[2]),
         .int_reset_n (pins_out[3]),
         .mod         (pins_out[4]),
         .dem         (pins_out[5]),
         .cmp_en      (pins_out[6]),
-        .n           (pins_out[15:7]),
-        .range_code  (pins_out[18:16]),
-        .ready       (pins_out[19])
+        .az_n        (pins_out[7]),
+        .n           (pins_out[16:8]),
+        .range_code  (pins_out[19:17]),
+        .ready       (pins_out[20])
     );
 
 endmodule
