@@ -1,10 +1,13 @@
 * sensor and bench sources shared by the decks
 
 * Randles cell fed by a Norton current source; far end at its own counter source
-.subckt sensor we far iin=1u
-rs we x 100
+* Rs and Cdl are global parameters so that a deck can print the values it simulated.
+.param sensor_rs=100
+.param sensor_cdl=100n
+.subckt sensor we far iin=1u rs={sensor_rs} cdl={sensor_cdl}
+rs we x {rs}
 rct x far 100k
-cdl x far 100n
+cdl x far {cdl}
 isens x far {iin}
 rout x far 10meg
 cpad we 0 2p

@@ -59,7 +59,7 @@ def read_code(values, prefix, width, supply):
 def conversion_error_pct(n, m, current):
     """|M*Iref*N/256 - I| as a percentage of the current I that the converter was given."""
     if current <= 0:
-        raise MeasureError(f"the pin current {current:.3g} A does not flow out of WE")
+        raise MeasureError(f"the frame's mean current {current:.3g} A does not flow out of WE")
     return abs(m * IREF * n / FRAME_CLOCKS - current) / current * 100
 
 
@@ -68,8 +68,13 @@ def frame_current(charge, clock_period):
 
 
 def frame(values, index, supply, period, expected_range):
-    """Code, range and mean WE pin current of frame INDEX, which the deck names t_startI, t_readyI, q_weI, fI_n*, fI_r*."""
-    start, ready, charge = need(values, f"t_start{index}", f"t_ready{index}", f"q_we{index}")
+    """Code, range, mean currents and starting double-layer charge of frame INDEX.
+
+    The deck names them t_startI, t_readyI, q_weI, vdl_startI, vdl_endI, vwe_meanI, fI_n* and fI_r*.
+    """
+    start, ready, q_pin = need(values, f"t_start{index}", f"t_ready{index}", f"q_we{index}")
+    vdl_start, vdl_end, vwe_mean = need(values, f"vdl_start{index}", f"vdl_end{index}", f"vwe_mean{index}")
+    rs, cdl = need(values, "sensor_rs", "sensor_cdl")
     length = ready - start
     if abs(length - FRAME_CLOCKS * period) > 0.5 * period:
         raise MeasureError(f"READY of frame {index} came {length * 1e6:.2f} us after its first integration clock, not {FRAME_CLOCKS} clocks")
@@ -77,52 +82,77 @@ def frame(values, index, supply, period, expected_range):
     if range_code != expected_range:
         raise MeasureError(f"frame {index} reports range {range_code}, but the bench set {expected_range:g}")
     n = read_code(values, f"f{index}_n", 9, supply)
-    return {"start": start, "n": n, "m": 1 << range_code, "current": frame_current(charge, period)}
+
+    # the sensor's own current leaves out what charged the double layer
+    i_pin = frame_current(q_pin, period)
+    i_sensor = frame_current(q_pin - cdl * (vdl_end - vdl_start), period)
+
+    # where the frame's mean WE would hold the double layer with i_sensor through Rs
+    vdl_settled = vwe_mean - rs * i_sensor
+    q0 = cdl * (vdl_start - vdl_settled)
+    return {"start": start, "n": n, "m": 1 << range_code, "pin": i_pin, "sensor": i_sensor, "q0": q0}
+
+
+def frame_errors(result):
+    """Errors against the pin current and the sensor's own, None where that current runs backwards."""
+    return [conversion_error_pct(result["n"], result["m"], current) if current > 0 else None
+            for current in (result["pin"], result["sensor"])]
 
 
 def source_error_pct(result, source):
-    """Signed error of a frame against the bench's sensor current rather than the pin current."""
+    """Signed error of a frame against the bench's source current (frame_iin) rather than the pin current."""
     return (result["m"] * IREF * result["n"] / FRAME_CLOCKS - source) / source * 100
 
 
 def convert_figures(values):
-    """err_pct, iactive_ua, n_code and m_frame of the first frame of a convert run."""
+    """err_pct, iactive_ua, n_code and m_frame of the first frame of a convert run, with both errors behind err_pct."""
     supply, period, range_code, charge_avdd, source = need(values, "frame_dvdd", "tclk", "frame_mcode", "q_avdd1", "frame_iin")
     first = frame(values, 1, supply, period, range_code)
     supply_current = -frame_current(charge_avdd, period)
+    pin_error = conversion_error_pct(first["n"], first["m"], first["pin"])
+    sensor_error = conversion_error_pct(first["n"], first["m"], first["sensor"])
     return {
         "n_code": first["n"],
         "m_frame": first["m"],
-        "i_we_ua": first["current"] * 1e6,
-        "err_pct": conversion_error_pct(first["n"], first["m"], first["current"]),
+        "i_we_ua": first["pin"] * 1e6,
+        "err_pct": max(pin_error, sensor_error),
+        "err_pin_pct": pin_error,
+        "err_sensor_pct": sensor_error,
+        "q0_pc": first["q0"] * 1e12,
         "err_source_pct": source_error_pct(first, source),
-        "iactive_ua": (supply_current - 2 * first["current"]) * 1e6,
+        "iactive_ua": (supply_current - 2 * first["pin"]) * 1e6,
     }
 
 
 def wake_figures(values):
     """we_dev_mv, ipd_na and wake_us of a wake run, with what the datasheet reports beside them."""
-    supply, period, range_code, source, limit, pd_fall = need(
-        values, "frame_dvdd", "tclk", "frame_mcode", "frame_iin", "err_limit", "t_pd_fall")
+    supply, period, range_code, source, limit, pd_fall, pd_high = need(
+        values, "frame_dvdd", "tclk", "frame_mcode", "frame_iin", "err_limit", "t_pd_fall", "t_pd_high")
     high, low, charge_pd, pd_from, pd_to, release = need(values, "dev_max", "dev_min", "q_pd", "pd_from", "pd_to", "i_release")
     if pd_to <= pd_from:
         raise MeasureError("the power-down window is empty")
     frames = [frame(values, index, supply, period, range_code) for index in (1, 2)]
-    # A frame whose pin current runs backwards has no error figure, and it meets no bar.
-    errors = [conversion_error_pct(each["n"], each["m"], each["current"]) if each["current"] > 0 else None for each in frames]
-    met = [each["start"] - pd_fall for each, error in zip(frames, errors) if error is not None and error <= limit]
+    errors = [frame_errors(each) for each in frames]
+    # A frame whose pin or sensor current runs backwards has no error figure, and it meets no bar.
+    worst = [max(pin, sensor) if None not in (pin, sensor) else None for pin, sensor in errors]
+    met = [each["start"] - pd_fall for each, error in zip(frames, worst) if error is not None and error <= limit]
     first = frames[0]
     figures = {
         "we_dev_mv": max(abs(high), abs(low)) * 1e3,
-        "ipd_na": -charge_pd / (pd_to - pd_from) * 1e9,
         "wake_us": met[0] * 1e6 if met else 1000,
+        "t_first_us": (first["start"] - pd_fall) * 1e6,
+        "q0_pc": first["q0"] * 1e12,
         "err1_source_pct": source_error_pct(first, source),
         "release_ratio": release / source,
         "aborted_ready": int("t_ready3" in values),
     }
-    figures |= {f"err{index}_pct": error for index, error in enumerate(errors, 1) if error is not None}
-    if first["current"] > 0:
-        figures["settle_pct"] = (frames[1]["current"] - first["current"]) / first["current"] * 100
+    # With a short PD pulse the window lies before PD rose and holds no power-down current.
+    if pd_high <= pd_from:
+        figures["ipd_na"] = -charge_pd / (pd_to - pd_from) * 1e9
+    figures |= {f"err{index}_pct": error for index, error in enumerate(worst, 1) if error is not None}
+    figures |= {f"err1_{name}_pct": error for name, error in zip(("pin", "sensor"), errors[0]) if error is not None}
+    if first["pin"] > 0:
+        figures["settle_pct"] = (frames[1]["pin"] - first["pin"]) / first["pin"] * 100
     return figures
 
 

@@ -15,12 +15,21 @@ wake: power-down with current flowing, wake, two frames, a third cut short by PD
 .csparam t_pd_rise={t_pd_rise}
 .csparam tstop={tstop}
 .csparam err_limit={err_limit_pct}
+.csparam t_pd_high={t_pd_high}
+.csparam sensor_rs={sensor_rs}
+.csparam sensor_cdl={sensor_cdl}
+
+* short PD pulse: with pd_width > 0, PD is low from the start and high for pd_width before t_pd_fall
+.param pd_width=0
+.param t_pd_high={pd_width > 0 ? t_pd_fall - pd_width : 0}
+.param pd_initial={pd_width > 0 ? 0 : dvdd}
 
 * power-down with current flowing, wake, and PD again a few clocks into the third frame
-vpd pd_src 0 pwl(0 {dvdd} {t_pd_fall} {dvdd} {t_pd_fall+5n} 0 {t_pd_rise} 0 {t_pd_rise+5n} {dvdd})
+vpd pd_src 0 pwl({t_pd_high} {pd_initial} {t_pd_high+5n} {dvdd} {t_pd_fall} {dvdd} {t_pd_fall+5n} 0 {t_pd_rise} 0 {t_pd_rise+5n} {dvdd})
 bdeviation deviation 0 v=v(we)-v(far)
 
 .control
+save v(far) v(xsensor.x)
 save i(vwe_meter) i(vavdd) v(deviation) v(ready) v(xdut.int_rst_n) v(xdut.weak) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(r0) v(r1) v(r2)
 tran 200n $&tstop
 meas tran dev_max max v(deviation) from=1u to=$&tstop
@@ -28,19 +37,32 @@ meas tran dev_min min v(deviation) from=1u to=$&tstop
 let pd_from = 10u
 let pd_to = t_pd_fall - 2u
 meas tran q_pd integ i(vavdd) from=$&pd_from to=$&pd_to
-meas tran t_release when v(xdut.weak)=0.9 fall=1
+
+* Before a short PD pulse the controller has already woken and started a frame, so events
+* are counted from t_pd_fall.
+meas tran t_release when v(xdut.weak)=0.9 fall=1 td=$&t_pd_fall
 meas tran i_release find i(vwe_meter) at=$&t_release
-meas tran t_start1 when v(xdut.int_rst_n)=0.9 rise=1
-meas tran t_start2 when v(xdut.int_rst_n)=0.9 rise=2
-meas tran t_ready1 when v(ready)=0.9 rise=1
-meas tran t_ready2 when v(ready)=0.9 rise=2
-meas tran t_ready3 when v(ready)=0.9 rise=3
+meas tran t_start1 when v(xdut.int_rst_n)=0.9 rise=1 td=$&t_pd_fall
+meas tran t_start2 when v(xdut.int_rst_n)=0.9 rise=2 td=$&t_pd_fall
+meas tran t_ready1 when v(ready)=0.9 rise=1 td=$&t_pd_fall
+meas tran t_ready2 when v(ready)=0.9 rise=2 td=$&t_pd_fall
+meas tran t_ready3 when v(ready)=0.9 rise=3 td=$&t_pd_fall
 let t_end1 = t_start1 + 256*tclk
 let t_end2 = t_start2 + 256*tclk
 let t_read1 = t_ready1 + 0.5u
 let t_read2 = t_ready2 + 0.5u
 meas tran q_we1 integ i(vwe_meter) from=$&t_start1 to=$&t_end1
 meas tran q_we2 integ i(vwe_meter) from=$&t_start2 to=$&t_end2
+
+* double layer and WE across each frame
+let vdl = v(xsensor.x) - v(far)
+meas tran vdl_start1 find vdl at=$&t_start1
+meas tran vdl_end1 find vdl at=$&t_end1
+meas tran vwe_mean1 avg v(deviation) from=$&t_start1 to=$&t_end1
+meas tran vdl_start2 find vdl at=$&t_start2
+meas tran vdl_end2 find vdl at=$&t_end2
+meas tran vwe_mean2 avg v(deviation) from=$&t_start2 to=$&t_end2
+
 meas tran f1_n0 find v(n0) at=$&t_read1
 meas tran f1_n1 find v(n1) at=$&t_read1
 meas tran f1_n2 find v(n2) at=$&t_read1
@@ -65,6 +87,6 @@ meas tran f2_n8 find v(n8) at=$&t_read2
 meas tran f2_r0 find v(r0) at=$&t_read2
 meas tran f2_r1 find v(r1) at=$&t_read2
 meas tran f2_r2 find v(r2) at=$&t_read2
-print frame_iin frame_dvdd frame_mcode tclk t_pd_fall t_pd_rise err_limit pd_from pd_to
+print frame_iin frame_dvdd frame_mcode tclk t_pd_fall t_pd_rise err_limit pd_from pd_to t_pd_high sensor_rs sensor_cdl
 .endc
 .end
