@@ -13,6 +13,7 @@ vweak weak_src 0 0
 vmod mod_src 0 {vdd}
 vdem dem_src 0 0
 vaz az_n 0 {vdd}
+vzero zero_n 0 {vdd}
 vpd pd 0 0
 xdr1 run run_src pin_driver
 xdr2 tie_n tie_src pin_driver
@@ -29,7 +30,7 @@ lbrk we we_amp 1e6
 cbrk we_amp ac_in 1
 vac ac_in 0 dc 0 ac 1
 
-xamp avdd 0 we_amp vwe gate vcasp ib2 run tie_n weak az_n pd conveyor_amp
+xamp avdd 0 we_amp vwe gate vcasp ib2 run tie_n weak az_n zero_n pd conveyor_amp
 xcore avdd 0 we gate vcasp sum dump mod dem conveyor_core
 
 .control

@@ -1,6 +1,7 @@
 // Conversion controller of lagless-amp-adc.
 // Power-down doubles as OTA2's auto-zero, and the wake runs on rising CLK edges counted from its
-// release: AZ_N rises half a clock before the hand-over edge, the strong tie opens and the weak
+// release: ZERO_N lets OTA2's storage off its reset at edge 2, AZ_N rises half a clock before the
+// hand-over edge, the strong tie opens and the weak
 // tie closes on that edge, and the weak tie opens again at edge 8 for the reset clock, so the
 // first integration clock is edge 9 whatever the hand-over edge.
 // Frames of one reset clock and 256 integration clocks then run back to back, each with a window
@@ -10,13 +11,14 @@
 `timescale 1ns/1ps
 
 module controller #(
-    parameter int HANDOVER_EDGE = 5
+    parameter int HANDOVER_EDGE = 6
 ) (
     input  logic       clk,
     input  logic       reset_n,
     input  logic       pd,
     input  logic [2:0] m_sel,
     input  logic       d,
+    output logic       zero_n,
     output logic       az_n,
     output logic       tie_n,
     output logic       weak_tie,
@@ -62,6 +64,9 @@ module controller #(
         if (sleep)                                  wake_edge <= 4'd2;
         else if (wake_sync[1] && wake_edge != 4'd8) wake_edge <= wake_edge + 4'd1;
     end
+
+    // OTA2's storage leaves its reset once its biases are up
+    assign zero_n = wake_sync[1];
 
     logic handover_next;
     assign handover_next = wake_sync[1] && (wake_edge == EDGE_BEFORE_HANDOVER);

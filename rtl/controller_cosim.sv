@@ -3,7 +3,7 @@
 
 module controller_cosim (
     input  logic [6:0]  pins_in,
-    output logic [20:0] pins_out
+    output logic [21:0] pins_out
 );
 
     controller core (
@@ -20,9 +20,10 @@ module controller_cosim (
         .dem         (pins_out[5]),
         .cmp_en      (pins_out[6]),
         .az_n        (pins_out[7]),
-        .n           (pins_out[16:8]),
-        .range_code  (pins_out[19:17]),
-        .ready       (pins_out[20])
+        .zero_n      (pins_out[8]),
+        .n           (pins_out[17:9]),
+        .range_code  (pins_out[20:18]),
+        .ready       (pins_out[21])
     );
 
 endmodule

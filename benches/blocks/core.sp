@@ -54,6 +54,7 @@ vrun run_src 0 pwl(0 0 {thand} 0 {thand+1n} {vdd})
 vtie tie_src 0 pwl(0 0 {thand} 0 {thand+1n} {vdd})
 vweak weak_src 0 pwl(0 0 {thand} 0 {thand+1n} {vdd} {thand+2*tclk} {vdd} {thand+2*tclk+1n} 0)
 vaz az_src 0 pwl(0 0 {thand-tclk/2} 0 {thand-tclk/2+1n} {vdd})
+vzero zero_n 0 {vdd}
 vmod mod_src 0 pulse(0 {vdd} {twin} 1n 1n {mgroup > 1 ? tclk-1n : 1} {mgroup > 1 ? tgroup : 2})
 vdem dem_src 0 pulse(0 {vdd} {twin+1.5*tclk} 1n 1n {tgroup-1n} {2*tgroup})
 xdr1 run run_src pin_driver
@@ -68,7 +69,7 @@ xv vwe far vwe_source
 
 * pin and Mf meters
 vpin we_pin we 0
-xamp avdd 0 we_pin vwe gate vcasp ib2 run tie_n weak az_n pd conveyor_amp
+xamp avdd 0 we_pin vwe gate vcasp ib2 run tie_n weak az_n zero_n pd conveyor_amp
 xcore avdd 0 we_core gate vcasp sum dump_core mod dem conveyor_core
 vdump dump_core dump 0
 vmf we_core we_pin 0
