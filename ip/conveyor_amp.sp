@@ -179,7 +179,7 @@ cw_pk PK VSS 5f
 * strong tie, about 5 ohm, closed while TIE_N is low. The long pull-down opens it
 * over about 100 ns, which keeps its channel charge from kicking the WE pin.
 xtn TIEG TIE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtp TIEG TIE_N AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp TIEG TIE_N AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xt1 WE TIEG VWE VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xt2 WE TIEG VWE VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xt3 WE TIEG VWE VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -1,112 +1,140 @@
-OTA2 block: gain, offset, supply current, unity-gain frequency into Mf and wake from power-down
+OTA2 block: auto-zero with its raw offset forced to +vforce and -vforce, through a wake
 .include benches/fixture.sp
-.param iin=1u
+.include ip/conveyor_amp.sp
+.param iin=100n
+.param vforce=2m
+
+* Edges as the controller gives them at the worst phase: ZERO_N at edge 2, 2 us after PD
+* falls, the hold half a clock before edge 6 and the hand-over on edge 6, the weak tie
+* open at edge 8. thold moves the hold later for the zero-time row.
+.param tpd=5u
+.param tzero={tpd+2u}
+.param thold={tpd+9u}
+.param thand={thold+1u}
+.param tweak={thand+4u}
+.param tstop={thand+90u}
+.param tmax=200n
+
+* ngspice puts gmin (1e-12 S) across every junction, which alone would drain the held
+* correction by about 1 pA at ff_hot, several times the kit's own leakage there.
+.option gmin=1e-15
+.csparam tpd={tpd}
+.csparam tzero={tzero}
+.csparam thold={thold}
+.csparam thand={thand}
+.csparam tstop={tstop}
+.csparam vforce={vforce}
+.csparam tmax={tmax}
 
 vdd avdd 0 {vdd}
-vamp avdd avdd_amp 0
-ib2 ib2 0 175n
 vsum sum 0 {vdd/2}
-vdump dump 0 {vdd/2}
 
-* controls: awake, ties open, copy to SUM
-vrun run_src 0 {vdd}
-vtie tie_src 0 {vdd}
-vweak weak_src 0 0
-vmod mod_src 0 {vdd}
-vdem dem_src 0 0
-xdr1 run run_src pin_driver
-xdr2 tie_n tie_src pin_driver
-xdr3 weak weak_src pin_driver
-xdr4 mod mod_src pin_driver
-xdr5 dem dem_src pin_driver
-
-xs we far sensor iin={iin}
-xv vwe far vwe_source
-
-* loop closed for DC through lbrk, open for AC at the OTA's WE input
-lbrk we we_amp 1e6
-cbrk we_amp ac_in 1
-vac ac_in 0 dc 0 ac 1
-
-xamp avdd_amp 0 we_amp vwe gate vcasp ib2 run tie_n weak conveyor_amp
-xcore avdd 0 we gate vcasp sum dump mod dem conveyor_core
-
-* wake copy with the real bias and reference blocks
-* The hand-over comes 4 us after PD falls, the earliest the controller gives, and the
-* weak tie opens two clocks later.
-.param tpd=5u
-.param thand={tpd+4u}
-.param twake_stop={tpd+300u}
-.csparam tpd_cs={tpd}
-.csparam twake_stop_cs={twake_stop}
-.csparam iin_cs={iin}
-
-vwamp avdd avdd_wake 0
-xir iref iref_source
-xref avdd 0 iref sum dump d pd nref nrefc reference
-xbias avdd 0 pd nref nrefc ib1 ib2w vcm dump bias
-vd d 0 0
-xl1 ib1 ib1 avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
+* controller's controls through their drivers
 vpd pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
-vrunw runw_src 0 pwl(0 0 {thand} 0 {thand+1n} {vdd})
-vtiew tiew_src 0 pwl(0 0 {thand} 0 {thand+1n} {vdd})
-vweakw weakw_src 0 pwl(0 0 {thand} 0 {thand+1n} {vdd} {thand+4u} {vdd} {thand+4u+1n} 0)
-vmodw modw_src 0 0
-xdw0 pd pd_src pin_driver
-xdw1 runw runw_src pin_driver
-xdw2 tiew_n tiew_src pin_driver
-xdw3 weakw weakw_src pin_driver
-xdw4 modw modw_src pin_driver
+vzero zero_src 0 pwl(0 0 {tzero} 0 {tzero+1n} {vdd})
+vaz az_src 0 pwl(0 0 {thold} 0 {thold+1n} {vdd})
+vrun run_src 0 pwl(0 0 {thand} 0 {thand+1n} {vdd})
+vweak weak_src 0 pwl(0 0 {thand} 0 {thand+1n} {vdd} {tweak} {vdd} {tweak+1n} 0)
+vmod mod_src 0 0
+vdem dem_src 0 0
+xd1 pd pd_src pin_driver
+xd2 zero_n zero_src pin_driver
+xd3 az_n az_src pin_driver
+xd4 run run_src pin_driver
+xd5 weak weak_src pin_driver
+xd6 mod mod_src pin_driver
+xd7 dem dem_src pin_driver
 
-xsw wew farw sensor iin={iin}
-xvw vwew farw vwe_source
-vwe_meter wew wew_pin 0
-xampw avdd_wake 0 wew_pin vwew gatew vcaspw ib2w runw tiew_n weakw conveyor_amp
-xcorew avdd_wake 0 wew_pin gatew vcaspw sum dump modw dem conveyor_core
+* Each copy is conveyor_amp as its file joins it, with a source in series with OTA2's WE
+* input. The auto-zero must cancel it like a real offset of that size.
+.subckt forced_conveyor avdd avdd_amp we vwe run tie_n weak az_n zero_n pd mod dem sum vforce=0
+vforce we_ota we {vforce}
+xota avdd_amp 0 vwe we_ota gate pk ib2 az_n zero_n pd ota2
+xpark avdd_amp 0 we gate pk ib2 run conveyor_park
+xties avdd_amp 0 we vwe tie_n weak conveyor_ties
+cw_gate gate 0 5f
+xcore avdd 0 we gate vcasp sum dump mod dem conveyor_core
+xir iref iref_source
+xref avdd 0 iref sum dump 0 pd nref nrefc reference
+xbias avdd 0 pd nref nrefc ib1 ib2 vcm dump bias
+xl1 ib1 ib1 avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+
+xs_a we_a far_a sensor iin={iin}
+xv_a vwe_a far_a vwe_source
+vamp avdd avdd_a 0
+xc_a avdd avdd_a we_a vwe_a run run weak az_n zero_n pd mod dem sum forced_conveyor vforce={vforce}
+xs_b we_b far_b sensor iin={iin}
+xv_b vwe_b far_b vwe_source
+xc_b avdd avdd we_b vwe_b run run weak az_n zero_n pd mod dem sum forced_conveyor vforce={-vforce}
 
 .control
-save v(we) v(vwe) v(gate) v(we_amp) i(vamp) v(wew) v(vwew) i(vwe_meter) i(vwamp)
-op
-let vos = (v(we) - v(vwe))*1e6
-echo "vos_uv = $&vos"
+save v(we_a) v(vwe_a) v(we_b) v(vwe_b) v(xc_a.xota.ng) v(xc_b.xota.ng) v(xc_a.xota.out) v(xc_a.pk) v(xc_b.xota.out) v(xc_b.pk) i(vamp)
+tran 10n $&tstop 0 $&tmax
 
-* Steps are capped at 250 ns. With the default cap (the print step) the 1 MH loop break
-* in the first copy makes this run take minutes.
-tran 20n $&twake_stop_cs 0 250n
-meas tran iq avg i(vamp) from=15u to=20u
+let dev_a = v(we_a) - v(vwe_a)
+let dev_b = v(we_b) - v(vwe_b)
+
+* a run of a second or more gives the drift alone
+if tstop < 0.1
+
+* OTA2 supply current, awake and in power-down
+let settled = tstop - 20u
+meas tran iq avg i(vamp) from=$&settled to=$&tstop
 let iq_ua = iq*1e6
+let pd_to = tpd - 0.5u
+meas tran ipd avg i(vamp) from=1u to=$&pd_to
+let ipd_na = ipd*1e9
 echo "iq_ua = $&iq_ua"
-
-* power-down current of the wake copy
-let pd_to = tpd_cs - 0.5u
-meas tran ipdw avg i(vwamp) from=1u to=$&pd_to
-let ipd_na = ipdw*1e9
 echo "ipd_na = $&ipd_na"
 
-* WE pin current into 1% of the source for good, WE against VWE
-let iwe = -i(vwe_meter)
-let band = abs(iwe/iin_cs - 1)/0.01
-meas tran band_end find band at=$&twake_stop_cs
-let tband = tpd_cs
-meas tran tband when band=1 cross=last from=$&tpd_cs
-let twake_on_us = (tband - tpd_cs)*1e6
-if band_end > 1
-  let twake_on_us = 1000
-end
-echo "twake_on_us = $&twake_on_us"
-let wedev = abs(v(wew) - v(vwew))*1000
-meas tran we_wake_mv max wedev from=$&tpd_cs to=$&twake_stop_cs
-echo "we_wake_mv = $&we_wake_mv"
+* correction gain from the two forced offsets, in V at NG per V at the input
+let before = thold - 10n
+meas tran ng_a find v(xc_a.xota.ng) at=$&before
+meas tran ng_b find v(xc_b.xota.ng) at=$&before
+let nulling_ratio = abs(ng_a - ng_b)/(2*vforce)
+echo "nulling_ratio = $&nulling_ratio"
 
-ac dec 20 0.1 10g
-let gain = db(v(gate)/v(we_amp))
-meas ac a0_db find gain at=1
-* Feedthrough of the input pair's Cgd keeps |A| above 0 dB to 10 GHz, so the
-* unity-gain frequency is taken from the single-pole slope at 100 kHz.
-let amag = mag(v(gate)/v(we_amp))
-meas ac a100k find amag at=100k
-let gbw_mhz = a100k*0.1
-echo "gbw_mhz = $&gbw_mhz"
+* time from PD falling to a zero settled within 5 uV of the held one
+let band = 5u*nulling_ratio
+let late_a = (abs(v(xc_a.xota.ng) - ng_a) gt band)*(time lt before)
+let late_b = (abs(v(xc_b.xota.ng) - ng_b) gt band)*(time lt before)
+let zero_a_us = (vecmax(time*late_a) - tpd)*1e6
+let zero_b_us = (vecmax(time*late_b) - tpd)*1e6
+let zero_us = max(zero_a_us, zero_b_us)
+echo "zero_us = $&zero_us"
+
+* OTA2's output against the park voltage as the hold comes
+let out_a = v(xc_a.xota.out) - v(xc_a.pk)
+let out_b = v(xc_b.xota.out) - v(xc_b.pk)
+meas tran step_a find out_a at=$&before
+meas tran step_b find out_b at=$&before
+let park_step_mv = max(abs(step_a), abs(step_b))*1e3
+echo "park_step_mv = $&park_step_mv"
+
+* offset left at WE once the loop has settled, against WE as the tie held it at the hold
+meas tran tied_a find dev_a at=$&before
+meas tran tied_b find dev_b at=$&before
+meas tran held_a avg dev_a from=$&settled to=$&tstop
+meas tran held_b avg dev_b from=$&settled to=$&tstop
+let residual_a_uv = (held_a - tied_a)*1e6
+let residual_b_uv = (held_b - tied_b)*1e6
+let residual_uv = max(abs(residual_a_uv), abs(residual_b_uv))
+echo "residual_a_uv = $&residual_a_uv"
+echo "residual_b_uv = $&residual_b_uv"
+echo "residual_uv = $&residual_uv"
+
+else
+
+* drift of the held correction at WE, meaningful when tstop runs to a second
+let drift_from = thand + 200u
+meas tran early_a find dev_a at=$&drift_from
+meas tran early_b find dev_b at=$&drift_from
+meas tran late_dev_a find dev_a at=$&tstop
+meas tran late_dev_b find dev_b at=$&tstop
+let span = tstop - drift_from
+let drift_mv_s = max(abs(late_dev_a - early_a), abs(late_dev_b - early_b))/span*1e3
+echo "drift_mv_s = $&drift_mv_s"
+end
 .endc
 .end
