@@ -30,7 +30,7 @@ lbrk we we_amp 1e6
 cbrk we_amp ac_in 1
 vac ac_in 0 dc 0 ac 1
 
-xamp avdd 0 we_amp vwe gate vcasp ib2 run tie_n weak az_n zero_n pd conveyor_amp
+xamp avdd 0 we_amp vwe gate vcasp ib2 run tie_n weak az_n zero_n pd 0 0 0 conveyor_amp
 xcore avdd 0 we gate vcasp sum dump mod dem conveyor_core
 
 .control

@@ -40,12 +40,13 @@ xi2a F2 WE TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120
 xi2b F2 WE TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xi1b F1 VWE TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* nulling pair, 52 nA, W/L 1/14 so that it stays fast
-* Full steering moves the input by about 2.5 mV, which bounds how far a drifting
-* correction can take WE, and its gm is 1/45 of the main pair's.
-xtn TN IB2 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xna F1 NG TN TN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnb F2 VWE TN TN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* nulling pair, 44 nA in weak inversion, like the main pair
+* Its gm then follows the bias current as the main pair's does, so a slow drift of IB2
+* after wake does not move the held correction. Full steering moves the input by about
+* 3 mV, which bounds how far a drifting correction can take WE.
+xtn TN IB2 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xna F1 NG TN TN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb F2 VWE TN TN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * folding sinks, about 0.95 uA, 90 um2 each and W/L 1/22 for offset
 xs1a F1 NB S1A VSS sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -152,23 +153,58 @@ cw_f2 F2 VSS 5f
 .ends ota2
 
 
-* Mf park while RUN is low. GATE is held on a 7/16-size replica of Mf fed with a quarter
-* unit, so Mf idles near 100 nA, the bottom of the range, where the loop is slowest. The
-* feed comes from IB2, so GATE rests at WE (Mf off) in power-down.
-.subckt conveyor_park AVDD VSS WE GATE PK IB2 RUN
+* Mf park while RUN is low. GATE is held on a replica of Mf at an eighth of its W/L, fed
+* so that Mf idles near the sensor current that the range M of the coming frame implies:
+* 100 nA at M = 1, 0.8 uA at M = 2 and 4, 2.4 uA at M = 8 and 16 and 8.5 uA at M = 32.
+* OTA2 then has little gate swing to make at the hand-over, and the VWE line carries
+* little current while the tie holds WE. The feeds come from IB2, so GATE rests at WE
+* (Mf off) in power-down.
+.subckt conveyor_park AVDD VSS WE GATE PK IB2 RUN PARK1 PARK2 PARK3
 xrn RUNN RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrp RUNN RUN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpk1 PK PKG AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrep PK PK WE WE sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.25 ad=0.51 as=0.51 pd=4.08 ps=4.08
-xcl GATE RUNN PK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep PK PK WE WE sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcl GATE RUNN PK VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* Feed off while RUN is high: its gate goes to AVDD and PK is shorted to WE. A series
-* switch in the drain instead leaked 5 nA into WE at ff_hot (current that bypasses Mf
-* and never reaches the copy).
-xpgn IB2 RUNN PKG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpgp IB2 RUN PKG AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpgu PKG RUNN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpkw PK RUN WE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* half-size dummy on GATE, which takes back the charge the park switch leaves there as
+* it opens; without it GATE fell by about 10 mV at the hand-over
+xcld GATE RUN GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* feeds, 12.5 nA always and 60, 300 or 1700 nA more by level
+xpk0 PK PKG AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpk1 PK PKG S1 S1 sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xps1 S1 PB1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpk2 PK PKG S2 S2 sky130_fd_pr__pfet_01v8_lvt w=3.4 l=2 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xps2 S2 PB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpk3 PK PKG S3 S3 sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xps3 S3 PB3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* level inverters
+xpi1n PB1 PARK1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpi1p PB1 PARK1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpi2n PB2 PARK2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpi2p PB2 PARK2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpi3n PB3 PARK3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpi3p PB3 PARK3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* Feed off while RUN is high, its gate taken to AVDD, some tens of ns after RUN rises,
+* once the park switch is open. A series switch in the drain instead leaked 5 nA into WE
+* at ff_hot (current that bypasses Mf and never reaches the copy). Cut at once, the feed
+* let PK fall towards WE while the switch still conducted, and GATE fell by about 50 mV.
+* PK is then left to sink slowly onto WE through the replica; shorting it there pulled
+* GATE down by 30 mV through the auxiliary pair's gate capacitance.
+xpgn IB2 RUNDB PKG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpgp IB2 RUND PKG AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpgu PKG RUNDB AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* delayed RUN, about 25 ns late on its rising edge from a starved pull-down into a gate
+* capacitor, and squared up again so the feed's pass gate and pull-up switch cleanly
+xrd1n RUNDN RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrd1p RUNDN RUN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrdc VSS RUNDN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd2n RUND RUNDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrd2p RUND RUNDN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrd3n RUNDB RUND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrd3p RUNDB RUND AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 cw_pk PK VSS 5f
 .ends conveyor_park
@@ -207,9 +243,9 @@ xw8 W7 WEAKG VWE VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 .ends conveyor_ties
 
 
-.subckt conveyor_amp AVDD VSS WE VWE GATE VCASP IB2 RUN TIE_N WEAK AZ_N ZERO_N PD
+.subckt conveyor_amp AVDD VSS WE VWE GATE VCASP IB2 RUN TIE_N WEAK AZ_N ZERO_N PD PARK1 PARK2 PARK3
 xota AVDD VSS VWE WE GATE PK IB2 AZ_N ZERO_N PD ota2
-xpark AVDD VSS WE GATE PK IB2 RUN conveyor_park
+xpark AVDD VSS WE GATE PK IB2 RUN PARK1 PARK2 PARK3 conveyor_park
 xties AVDD VSS WE VWE TIE_N WEAK conveyor_ties
 cw_gate GATE VSS 5f
 .ends conveyor_amp

@@ -19,6 +19,7 @@ module controller #(
     input  logic [2:0] m_sel,
     input  logic       d,
     output logic       zero_n,
+    output logic [2:0] park,
     output logic       az_n,
     output logic       tie_n,
     output logic       weak_tie,
@@ -87,6 +88,16 @@ module controller #(
             m_meta <= m_sel;
             m_sync <= m_meta;
         end
+    end
+
+    // Mf's park level for the range on the pins, one bit for M = 2 and 4, 8 and 16, and 32
+    always_comb begin
+        case (m_sync)
+            3'd0:          park = 3'b000;
+            3'd1, 3'd2:    park = 3'b001;
+            3'd3, 3'd4:    park = 3'b010;
+            default:       park = 3'b100;
+        endcase
     end
 
     // D moves just after the rising edge, so it is taken in mid-period

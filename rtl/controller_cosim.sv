@@ -3,7 +3,7 @@
 
 module controller_cosim (
     input  logic [6:0]  pins_in,
-    output logic [21:0] pins_out
+    output logic [24:0] pins_out
 );
 
     controller core (
@@ -21,9 +21,10 @@ module controller_cosim (
         .cmp_en      (pins_out[6]),
         .az_n        (pins_out[7]),
         .zero_n      (pins_out[8]),
-        .n           (pins_out[17:9]),
-        .range_code  (pins_out[20:18]),
-        .ready       (pins_out[21])
+        .park        (pins_out[11:9]),
+        .n           (pins_out[20:12]),
+        .range_code  (pins_out[23:21]),
+        .ready       (pins_out[24])
     );
 
 endmodule

@@ -41,7 +41,7 @@ vsum sum 0 {vdd/2}
 * clamp causes at every MOD edge, and OTA2 is sensitive to them.
 xir iref iref_source
 xref avdd 0 iref sum dump d pd nref nrefc reference
-xbias avdd 0 pd nref nrefc ib1 ib2 vcm dump bias
+xbias avdd 0 pd avdd nref nrefc ib1 ib2 vcm dump bias
 vd d 0 0
 vpd pd 0 0
 xl1 ib1 ib1 avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -69,7 +69,7 @@ xv vwe far vwe_source
 
 * pin and Mf meters
 vpin we_pin we 0
-xamp avdd 0 we_pin vwe gate vcasp ib2 run tie_n weak az_n zero_n pd conveyor_amp
+xamp avdd 0 we_pin vwe gate vcasp ib2 run tie_n weak az_n zero_n pd 0 0 0 conveyor_amp
 xcore avdd 0 we_core gate vcasp sum dump_core mod dem conveyor_core
 vdump dump_core dump 0
 vmf we_core we_pin 0
