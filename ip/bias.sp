@@ -1,6 +1,6 @@
 * bias: IB1 and IB2 sinks, VCM divider, DUMP clamp, all off in power-down
 
-.subckt bias AVDD VSS PD TRACK NREF NREFC IB1 IB2 VCM DUMP
+.subckt bias AVDD VSS PD HOLD NREF NREFC IB1 IB2 VCM DUMP
 
 * PD inverter
 xpi PD_N PD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -24,19 +24,15 @@ xcf1 NF1 VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xrf2 NF1 NF2 VSS sky130_fd_pr__res_high_po_0p35 l=1100
 xcf2 NF2 VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* The filter is cut off NREF from PD falling until the frames run (TRACK high). When the
-* reference copy forms again at wake it kicks NREF by about 50 mV for a few
-* microseconds, and through the filter that kick kept IB2 moving by a few percent for
-* 100 us, which dragged OTA2's held correction with it. NREF sits at its working level in
-* power-down, so the held filter is already right.
-xon1 OPENF PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xon2 OPENF TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xop1 OPA PD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xop2 OPENF TRACK OPA AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xci1 CLOSEF OPENF AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xci2 CLOSEF OPENF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtgn NREF CLOSEF NRIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtgp NREF OPENF NRIN AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The filter is cut off NREF while HOLD is high, from the release of power-down until the
+* frames run. When the reference copy forms again at wake it kicks NREF by about 50 mV for
+* a few microseconds, and through the filter that kick kept IB2 moving by a few percent
+* for 100 us, which dragged OTA2's held correction with it. NREF sits at its working level
+* in power-down, where the filter follows it, so the held filter is already right.
+xhi1 HOLDN HOLD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhi2 HOLDN HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtgn NREF HOLDN NRIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtgp NREF HOLD NRIN AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * PMOS line, one 175 nA unit a device, long for matching
 xp0 PB PB AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -20,6 +20,7 @@ module controller #(
     input  logic       d,
     output logic       zero_n,
     output logic [2:0] park,
+    output logic       bias_hold,
     output logic       az_n,
     output logic       tie_n,
     output logic       weak_tie,
@@ -99,6 +100,10 @@ module controller #(
             default:       park = 3'b100;
         endcase
     end
+
+    // The bias block's filter holds from the release of power-down until the first reset
+    // clock, while the reference copy forms again and kicks its input.
+    assign bias_hold = !sleep && (state == OFF || state == BLANK);
 
     // D moves just after the rising edge, so it is taken in mid-period
     logic d_fall;

@@ -3,7 +3,7 @@
 
 module controller_cosim (
     input  logic [6:0]  pins_in,
-    output logic [24:0] pins_out
+    output logic [25:0] pins_out
 );
 
     controller core (
@@ -22,9 +22,10 @@ module controller_cosim (
         .az_n        (pins_out[7]),
         .zero_n      (pins_out[8]),
         .park        (pins_out[11:9]),
-        .n           (pins_out[20:12]),
-        .range_code  (pins_out[23:21]),
-        .ready       (pins_out[24])
+        .bias_hold   (pins_out[12]),
+        .n           (pins_out[21:13]),
+        .range_code  (pins_out[24:22]),
+        .ready       (pins_out[25])
     );
 
 endmodule

@@ -20,11 +20,11 @@ xd d d_src pin_driver
 vpd pd_src 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 xpd pd pd_src pin_driver
 
-* filter back on NREF as the frames would start
-vtrack track_src 0 pwl(0 0 18u 0 18.001u {vdd})
-xtrack track track_src pin_driver
+* filter held from PD falling until the frames would start
+vhold hold_src 0 pwl(0 0 2u 0 2.001u {vdd} 18u {vdd} 18.001u 0)
+xhold hold hold_src pin_driver
 
-xdut avdd 0 pd track nref nrefc ib1 ib2 vcm dump bias
+xdut avdd 0 pd hold nref nrefc ib1 ib2 vcm dump bias
 
 * IB1 load as in the integrator: lvt diode and seven copies of it
 vm1 ib1_load ib1 0

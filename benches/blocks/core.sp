@@ -41,7 +41,7 @@ vsum sum 0 {vdd/2}
 * clamp causes at every MOD edge, and OTA2 is sensitive to them.
 xir iref iref_source
 xref avdd 0 iref sum dump d pd nref nrefc reference
-xbias avdd 0 pd avdd nref nrefc ib1 ib2 vcm dump bias
+xbias avdd 0 pd 0 nref nrefc ib1 ib2 vcm dump bias
 vd d 0 0
 vpd pd 0 0
 xl1 ib1 ib1 avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -6,8 +6,7 @@ OTA2 block: auto-zero with its raw offset forced to +vforce and -vforce, through
 
 * Edges as the controller gives them at the worst phase: ZERO_N at edge 2, 2 us after PD
 * falls, the hold half a clock before edge 6 and the hand-over on edge 6, the weak tie
-* open at edge 8, and the bias block's filter back on NREF as the comparator is enabled
-* half a clock later. thold moves the hold later for the zero-time row.
+* open at edge 8, and the bias block's filter held from PD falling to edge 8. thold moves the hold later for the zero-time row.
 .param tpd=5u
 .param tzero={tpd+2u}
 .param thold={tpd+9u}
@@ -22,7 +21,7 @@ OTA2 block: auto-zero with its raw offset forced to +vforce and -vforce, through
 
 * The residual is a few microvolts on nodes near 0.5 V. With the default reltol (1e-3) the
 * held correction jittered by half a millivolt from step to step.
-.options reltol=1e-5
+.options reltol=1e-4
 .csparam tpd={tpd}
 .csparam tzero={tzero}
 .csparam thold={thold}
@@ -40,7 +39,7 @@ vzero zero_src 0 pwl(0 0 {tzero} 0 {tzero+1n} {vdd})
 vaz az_src 0 pwl(0 0 {thold} 0 {thold+1n} {vdd})
 vrun run_src 0 pwl(0 0 {thand} 0 {thand+1n} {vdd})
 vweak weak_src 0 pwl(0 0 {thand} 0 {thand+1n} {vdd} {tweak} {vdd} {tweak+1n} 0)
-vtrack track_src 0 pwl(0 0 {tweak+1u} 0 {tweak+1u+1n} {vdd})
+vhold hold_src 0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd} {tweak} {vdd} {tweak+1n} 0)
 vmod mod_src 0 0
 vdem dem_src 0 0
 xd1 pd pd_src pin_driver
@@ -50,11 +49,11 @@ xd4 run run_src pin_driver
 xd5 weak weak_src pin_driver
 xd6 mod mod_src pin_driver
 xd7 dem dem_src pin_driver
-xd8 track track_src pin_driver
+xd8 hold hold_src pin_driver
 
 * Each copy is conveyor_amp as its file joins it, with a source in series with OTA2's WE
 * input. The auto-zero must cancel it like a real offset of that size.
-.subckt forced_conveyor avdd avdd_amp we vwe run tie_n weak az_n zero_n pd track mod dem sum vforce=0
+.subckt forced_conveyor avdd avdd_amp we vwe run tie_n weak az_n zero_n pd hold mod dem sum vforce=0
 vforce we_ota we {vforce}
 xota avdd_amp 0 vwe we_ota gate pk ib2 az_n zero_n pd ota2
 xpark avdd_amp 0 we gate pk ib2 run 0 0 0 conveyor_park
@@ -63,17 +62,17 @@ cw_gate gate 0 5f
 xcore avdd 0 we gate vcasp sum dump mod dem conveyor_core
 xir iref iref_source
 xref avdd 0 iref sum dump 0 pd nref nrefc reference
-xbias avdd 0 pd track nref nrefc ib1 ib2 vcm dump bias
+xbias avdd 0 pd hold nref nrefc ib1 ib2 vcm dump bias
 xl1 ib1 ib1 avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 xs_a we_a far_a sensor iin={iin}
 xv_a vwe_a far_a vwe_source
 vamp avdd avdd_a 0
-xc_a avdd avdd_a we_a vwe_a run run weak az_n zero_n pd track mod dem sum forced_conveyor vforce={vforce}
+xc_a avdd avdd_a we_a vwe_a run run weak az_n zero_n pd hold mod dem sum forced_conveyor vforce={vforce}
 xs_b we_b far_b sensor iin={iin}
 xv_b vwe_b far_b vwe_source
-xc_b avdd avdd we_b vwe_b run run weak az_n zero_n pd track mod dem sum forced_conveyor vforce={-vforce}
+xc_b avdd avdd we_b vwe_b run run weak az_n zero_n pd hold mod dem sum forced_conveyor vforce={-vforce}
 
 .control
 save v(we_a) v(vwe_a) v(we_b) v(vwe_b) v(xc_a.xota.ng) v(xc_b.xota.ng) v(xc_a.xota.out) v(xc_a.pk) v(xc_b.xota.out) v(xc_b.pk) i(vamp)
