@@ -1,18 +1,20 @@
-Conveyor loop gain with the Randles sensor, broken at OTA2's WE input
+Conveyor loop gain with the Randles sensor, by Tian's two-injection method
 .include benches/fixture.sp
 .param iin=1u
+.csparam vdd_cs={vdd}
 
 vdd avdd 0 {vdd}
 ib2 ib2 0 175n
 vsum sum 0 {vdd/2}
 vdump dump 0 {vdd/2}
 
+* controls: awake and converting, correction held
 vrun run_src 0 {vdd}
 vtie tie_src 0 {vdd}
 vweak weak_src 0 0
 vmod mod_src 0 {vdd}
 vdem dem_src 0 0
-vaz az_n 0 {vdd}
+vaz az_src 0 {vdd}
 vzero zero_n 0 {vdd}
 vpd pd 0 0
 xdr1 run run_src pin_driver
@@ -20,23 +22,60 @@ xdr2 tie_n tie_src pin_driver
 xdr3 weak weak_src pin_driver
 xdr4 mod mod_src pin_driver
 xdr5 dem dem_src pin_driver
+xdr6 az_n az_src pin_driver
 
 xs we far sensor iin={iin}
 xv vwe far vwe_source
 
-* Break at a gate input: lbrk closes the loop for the operating point, cbrk
-* injects the test signal, and T = -v(we)/v(we_amp).
-lbrk we we_amp 1e6
-cbrk we_amp ac_in 1
-vac ac_in 0 dc 0 ac 1
-
-xamp avdd 0 we_amp vwe gate vcasp ib2 run tie_n weak az_n zero_n pd conveyor_amp
+* probe on GATE: vi in series, ii into OTA2's side
+* GATE is the only wire from conveyor_amp to conveyor_core, so the whole loop passes it.
+xamp avdd 0 we vwe gate_amp vcasp ib2 run tie_n weak az_n zero_n pd conveyor_amp
+vi gate_amp gate dc 0 ac 0
+ii 0 gate_amp dc 0 ac 0
 xcore avdd 0 we gate vcasp sum dump mod dem conveyor_core
 
+* held correction
+* Once held, NG has no DC path, and an operating point left to the switch leakage
+* parks it near ground with the nulling pair fully steered (WE 5 mV off VWE). The
+* control block first solves the auto-zero state, as the circuit has it before the
+* hold, then pins NG at that level through lhold, which is a short at DC and open
+* in the AC runs.
+vhold hold_src 0 0
+rhold hold_src hold_mid 1e15
+lhold hold_mid xamp.xota.ng 1e12
+
 .control
-save v(we) v(we_amp)
+save v(we) v(vwe) v(gate_amp) v(xamp.xota.ng) i(vi)
+
+* auto-zero state: tie closed, Mf parked, OTA2's output on its storage
+alter vaz dc = 0
+alter vrun dc = 0
+alter vtie dc = 0
+op
+let ng_held = v(xamp.xota.ng)
+echo "ng_held = $&ng_held"
+
+* converting with the correction held
+alter vhold dc = $&ng_held
+alter rhold = 1
+alter vaz dc = $&vdd_cs
+alter vrun dc = $&vdd_cs
+alter vtie dc = $&vdd_cs
+op
+let we_off_uv = (v(we) - v(vwe))*1e6
+echo "we_off_uv = $&we_off_uv"
+
+* voltage then current injection
+alter vi ac = 1
 ac dec 40 1 1g
-let loop = -v(we)/v(we_amp)
+set voltage_run = $curplot
+let v1 = v(gate_amp)
+let i1 = i(vi)
+alter vi ac = 0
+alter ii ac = 1
+ac dec 40 1 1g
+let d = 2*({$voltage_run}.i1*v(gate_amp) - {$voltage_run}.v1*i(vi)) + {$voltage_run}.v1 + i(vi)
+let loop = -1/(1 - 1/d)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac fc when loop_db=0 fall=1
