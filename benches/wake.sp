@@ -5,8 +5,8 @@ wake: power-down with current flowing, wake, two frames, a third cut short by PD
 .param iin=10u
 .param m=0
 .param t_pd_fall=40.3u
-.param t_pd_rise=1092u
-.param tstop=1116u
+.param t_pd_rise={t_pd_fall + 1051.7u}
+.param tstop={t_pd_rise + 24u}
 .csparam tclk={tclk}
 .csparam frame_iin={iin}
 .csparam frame_dvdd={dvdd}
@@ -25,7 +25,9 @@ wake: power-down with current flowing, wake, two frames, a third cut short by PD
 .param pd_initial={pd_width > 0 ? 0 : dvdd}
 
 * OTA2's storage node at the start: storage_rail 0 or 1 presets it to VSS or AVDD. Left
-* at -1 it starts on VWE, which is where the power-down short holds it anyway.
+* at -1 it starts on VWE, which is where the power-down short holds it anyway. The preset
+* fights the short while the operating point is solved, which leaves the sensor's double
+* layer a few hundred microvolts off, so those runs power down for longer (t_pd_fall).
 .param storage_rail=-1
 .ic v(xdut.xch.xamp.xota.caz)={storage_rail < 0 ? 0.5 : storage_rail*vdd}
 
