@@ -160,8 +160,8 @@ cw_f2 F2 VSS 5f
 * little current while the tie holds WE. The feeds come from IB2, so GATE rests at WE
 * (Mf off) in power-down.
 .subckt conveyor_park AVDD VSS WE GATE PK IB2 RUN PARK1 PARK2 PARK3
-xrn RUNN RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrp RUNN RUN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrn RUNN RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrp RUNN RUN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrep PK PK WE WE sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcl GATE RUNN PK VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -169,22 +169,36 @@ xcl GATE RUNN PK VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 * it opens; without it GATE fell by about 10 mV at the hand-over
 xcld GATE RUN GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* feeds, 12.5 nA always and 60, 300 or 1700 nA more by level
-xpk0 PK PKG AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpk1 PK PKG S1 S1 sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xps1 S1 PB1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* feeds, 12.5 nA and 60, 300 or 1700 nA more by level, each behind a switch that is on
+* only while parked
+* With their gates at AVDD the lvt feeds still leak, tens of nA at ff_hot for the largest,
+* and all of it reaches WE past Mf, so it never reaches the copy. The switches are
+* standard-Vt and long enough to leak little.
+xpk0 PK PKG S0 S0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xps0 S0 PB0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpk1 PK PKG S1 S1 sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xps1 S1 PB1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpk2 PK PKG S2 S2 sky130_fd_pr__pfet_01v8_lvt w=3.4 l=2 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xps2 S2 PB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xps2 S2 PB2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xpk3 PK PKG S3 S3 sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xps3 S3 PB3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xps3 S3 PB3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* level inverters
-xpi1n PB1 PARK1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpi1p PB1 PARK1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpi2n PB2 PARK2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpi2p PB2 PARK2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpi3n PB3 PARK3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpi3p PB3 PARK3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* switch gates, low while parked at that level
+* Static logic here is 0.5 um long, because minimum-length gates leak tens of nA at ff_hot.
+xpb0p PB0 RUNDB AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb0n PB0 RUNDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb1a PB1 PARK1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb1b PB1 RUNDB AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb1c PB1 PARK1 PN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb1d PN1 RUNDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb2a PB2 PARK2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb2b PB2 RUNDB AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb2c PB2 PARK2 PN2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb2d PN2 RUNDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb3a PB3 PARK3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb3b PB3 RUNDB AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb3c PB3 PARK3 PN3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb3d PN3 RUNDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Feed off while RUN is high, its gate taken to AVDD, some tens of ns after RUN rises,
 * once the park switch is open. A series switch in the drain instead leaked 5 nA into WE
@@ -199,12 +213,12 @@ xpgu PKG RUNDB AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 * delayed RUN, about 25 ns late on its rising edge from a starved pull-down into a gate
 * capacitor, and squared up again so the feed's pass gate and pull-up switch cleanly
 xrd1n RUNDN RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrd1p RUNDN RUN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrd1p RUNDN RUN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrdc VSS RUNDN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrd2n RUND RUNDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrd2p RUND RUNDN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrd3n RUNDB RUND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrd3p RUNDB RUND AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrd3n RUNDB RUND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrd3p RUNDB RUND AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 cw_pk PK VSS 5f
 .ends conveyor_park

@@ -1,6 +1,6 @@
 // Conversion controller of lagless-amp-adc.
 // Power-down doubles as OTA2's auto-zero, and the wake runs on rising CLK edges counted from its
-// release: ZERO_N lets OTA2's storage off its reset at edge 2, AZ_N rises half a clock before the
+// release: ZERO_N lets OTA2's storage off its reset at once, AZ_N rises half a clock before the
 // hand-over edge, the strong tie opens and the weak
 // tie closes on that edge, and the weak tie opens again at edge 8 for the reset clock, so the
 // first integration clock is edge 9 whatever the hand-over edge.
@@ -67,8 +67,8 @@ module controller #(
         else if (wake_sync[1] && wake_edge != 4'd8) wake_edge <= wake_edge + 4'd1;
     end
 
-    // OTA2's storage leaves its reset once its biases are up
-    assign zero_n = wake_sync[1];
+    // OTA2's storage leaves its reset with the power-down state
+    assign zero_n = !sleep;
 
     logic handover_next;
     assign handover_next = wake_sync[1] && (wake_edge == EDGE_BEFORE_HANDOVER);
@@ -93,12 +93,15 @@ module controller #(
 
     // Mf's park level for the range on the pins, one bit for M = 2 and 4, 8 and 16, and 32
     always_comb begin
-        case (m_sync)
-            3'd0:          park = 3'b000;
-            3'd1, 3'd2:    park = 3'b001;
-            3'd3, 3'd4:    park = 3'b010;
-            default:       park = 3'b100;
-        endcase
+        if (sleep)
+            park = 3'b000;
+        else
+            case (m_sync)
+                3'd0:          park = 3'b000;
+                3'd1, 3'd2:    park = 3'b001;
+                3'd3, 3'd4:    park = 3'b010;
+                default:       park = 3'b100;
+            endcase
     end
 
     // The bias block's filter holds from the release of power-down until the first reset

@@ -4,11 +4,11 @@ OTA2 block: auto-zero with its raw offset forced to +vforce and -vforce, through
 .param iin=100n
 .param vforce=2m
 
-* Edges as the controller gives them at the worst phase: ZERO_N at edge 2, 2 us after PD
-* falls, the hold half a clock before edge 6 and the hand-over on edge 6, the weak tie
+* Edges as the controller gives them at the worst phase: ZERO_N as PD falls, the hold
+* half a clock before edge 6, 9 us after PD falls, and the hand-over on edge 6, the weak tie
 * open at edge 8, and the bias block's filter held from PD falling to edge 8. thold moves the hold later for the zero-time row.
 .param tpd=5u
-.param tzero={tpd+2u}
+.param tzero={tpd}
 .param thold={tpd+9u}
 .param thand={thold+1u}
 .param tweak={thand+4u}
@@ -16,8 +16,10 @@ OTA2 block: auto-zero with its raw offset forced to +vforce and -vforce, through
 .param tmax=200n
 
 * ngspice puts gmin (1e-12 S) across every junction, which alone would drain the held
-* correction by about 1 pA at ff_hot, several times the kit's own leakage there.
-.option gmin=1e-15
+* correction by about 1 pA at ff_hot, several times the kit's own leakage there. The drift
+* run sets gmin to 1e-15, which the operating point at ss_cold does not survive.
+.param gmin=1e-12
+.csparam gmin={gmin}
 
 * The residual is a few microvolts on nodes near 0.5 V. With the default reltol (1e-3) the
 * held correction jittered by half a millivolt from step to step.
@@ -76,6 +78,7 @@ xc_b avdd avdd we_b vwe_b run run weak az_n zero_n pd hold mod dem sum forced_co
 
 .control
 save v(we_a) v(vwe_a) v(we_b) v(vwe_b) v(xc_a.xota.ng) v(xc_b.xota.ng) v(xc_a.xota.out) v(xc_a.pk) v(xc_b.xota.out) v(xc_b.pk) i(vamp)
+option gmin = $&gmin
 tran 10n $&tstop 0 $&tmax
 
 let dev_a = v(we_a) - v(vwe_a)
