@@ -119,6 +119,7 @@ def convert_figures(values):
         "err_pin_pct": pin_error,
         "err_sensor_pct": sensor_error,
         "q0_pc": first["q0"] * 1e12,
+        "q0_size_pc": abs(first["q0"]) * 1e12,
         "err_source_pct": source_error_pct(first, source),
         "iactive_ua": (supply_current - 2 * first["pin"]) * 1e6,
     }

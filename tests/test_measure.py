@@ -121,6 +121,7 @@ def test_starting_charge_known_answer():
     # start below the settled level
     values = with_double_layer(convert_values(), -1.2e-3, -1.2e-3)
     assert measure.convert_figures(values)["q0_pc"] == pytest.approx(-50.0)
+    assert measure.convert_figures(values)["q0_size_pc"] == pytest.approx(50.0)
 
 
 def test_backward_sensor_current_is_refused():
