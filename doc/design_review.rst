@@ -107,19 +107,20 @@ run shows the case so far.
      - OTA2's random offset also steps WE at hand-over. With about 0.5 mV sigma the first frame
        at 10 uA and M = 32 moves by about 2.6% per sigma.
      - blocks
-     - OTA2's input pair is 4800 um2 a side, which gave 0.26 mV sigma in an 80-sample mismatch run of blk_ota2 at tt.
-       Auto-zero was not adopted. The large pair slows OTA2's start after power-down, which is
-       open (see the wake rows).
-     - error_m32_10u_mismatch (ten samples, first frame after hand-over); blk_ota2 prints the
-       offset under mismatch.
+     - OTA2 is auto-zeroed at every wake (see R14 to R17). Its raw offset, 0.72 mV sigma in a
+       30-sample run of its first auto-zeroed cut, only has to stay inside the nulling pair's
+       range.
+     - error_m32_10u_mismatch and error_m4_1u_mismatch (ten samples, first frame after the
+       hand-over); ota2_zero_residual with the raw offset forced to +2 and -2 mV.
    * - C2
      - The error is taken against the pin current, so a first frame after wake that is wrong
        against the sensor passes. At 100 nA an OTA2 offset of -1 mV would keep Mf off for about
        1 ms.
      - costs margin
-     - The benches print the error against the source current beside the row's figure.
-     - convert (err_source_pct) and wake (err1_source_pct). Runs at 100 nA with OTA2's offset
-       forced to both signs are not run yet.
+     - err_pct is now the larger of the errors against the pin current and against the sensor's
+       own current (R13), and OTA2 is auto-zeroed.
+     - every convert and wake row. blk_ota2 forces +2 and -2 mV on the conveyor alone; the
+       whole-channel wake runs at 100 nA with forced offsets are not run yet (signoff/pending).
    * - C3
      - With PD held low while the supplies rise, nothing resets the controller, so it can start
        mid-frame with both ties open.
@@ -138,5 +139,94 @@ run shows the case so far.
      - The conveyor's own noise reaches the count through the sensor capacitance and may take
        about 1.2% rms at 100 nA, which no budget held.
      - costs margin
-     - To be estimated from .noise and added to the 100 nA budget and the model.
-     - Not covered yet: the noise estimate comes with the model.
+     - Estimated from .noise (R18).
+     - noise_conveyor; the estimate is over its budget and stands in signoff/pending.
+
+Review of the first whole channel
+---------------------------------
+
+The first whole channel was run in full and its wake failed. The plan was revised (an
+auto-zeroed OTA2, a fixed wake sequence, the error taken against the sensor's own current)
+and read again by one reviewer, who worked cases by arithmetic. R13 and R14 come from the
+runs, R15 to R21 from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The error taken against the WE pin current hides the charge that the hand-over leaves
+       on the double layer. The first frame read 4.3% low against the sensor at 100 nA (tt),
+       and -10.3% to +5.5% at 1 uA, M = 4, over ten mismatch samples, while the rows showed
+       under 2%.
+     - breaks rows
+     - err_pct is the larger of the errors against the pin current and against the sensor's
+       own current (pin current less the double layer's charging), and Q0 is printed.
+     - every convert and wake row; tests/test_measure.py takes the double-layer term in both
+       directions, the larger of the two in both orders, and logs that lack it.
+   * - R14
+     - OTA2's bias lines (about 10 pF on 175 nA) took tens of microseconds after power-down,
+       so OTA2 did not regulate at the hand-over.
+     - breaks rows
+     - OTA2 is auto-zeroed at every wake and sized for start-up and noise. Its sink gate is
+       driven by a follower, its tail line follows the sinks, and its folding nodes and load
+       gate start from defined levels.
+     - wake at 100 nA, 1 uA and 10 uA at every corner (we_deviation, wake_time);
+       ota2_zero_time in blk_ota2.
+   * - R15
+     - The charge left on the double layer at the first integration clock is counted 5.8
+       times at M = 32 and once at M = 1, so the first-frame term was under-counted.
+     - breaks rows
+     - Budget of 2.5, 1 and 0.25 pC at 10 uA, 1 uA and 100 nA. Mf's park follows the
+       frame's range, so the hand-over moves little charge. The hand-over is at edge 6,
+       the earliest at which the zero has settled at every corner.
+     - convert and wake print q0_pc. Q0 at 10 uA is over its budget (README).
+   * - R16
+     - With OTA2's output on its own storage node, the output sits at the stored voltage and
+       not at the gate voltage Mf needs, which multiplies the park current at 100 nA.
+     - breaks rows
+     - An auxiliary pair holds OTA2's output at the park voltage while it auto-zeroes.
+     - ota2_park_step in blk_ota2; wake at 100 nA.
+   * - R17
+     - With the plain auto-zero loop, the zero's time constant times the drift at WE is the
+       storage node's leakage over gm, about 0.5 V/s at WE for a 1 us zero.
+     - breaks rows
+     - The auxiliary pair takes the loop's speed, so the storage capacitor (15 pF) and the
+       nulling ratio (24 to 37) can be large. The nulling pair's range is about 3 mV at WE.
+     - ota2_drift (one second at ff_hot) and ota2_zero_residual (+2 and -2 mV forced) in
+       blk_ota2.
+   * - R18
+     - WE's noise at 100 nA was in no budget: a 30 nV/rtHz OTA2 over the 100 nA loop's band
+       gives 0.8 to 1.4% of a frame.
+     - costs margin
+     - Noise estimated from .noise in noise_conveyor and carried to the model. The loop at
+       100 nA is not narrowed.
+     - noise_conveyor prints the estimate (about 2.2% at 100 nA, 1 sigma), which is over
+       the budget and stands in signoff/pending.
+   * - R19
+     - With auto-zero as the power-down state, the storage capacitor sits on an unbiased
+       node, leaks to a rail in a long power-down, and takes the gate's level in a short PD
+       pulse.
+     - breaks rows
+     - The storage node is shorted to VWE in power-down and until edge 2 (ZERO_N), so every
+       wake starts from the same level.
+     - wake_storage_preset (storage node preset to VSS and to AVDD) and wake_short_pd at
+       100 nA.
+   * - R20
+     - loop_conveyor broke the loop at OTA2's input gate and dropped that gate's capacitance
+       from WE.
+     - costs margin
+     - Tian's two-injection method on the GATE wire, the only wire between the amplifier and
+       the core.
+     - conveyor_stability.
+   * - R21
+     - The analog controls come from DVDD buffers into gates on AVDD, and the two supplies may
+       differ by 0.2 V.
+     - costs margin
+     - Shown at the crossing runs.
+     - doc/notes/crossings.md (runs outside CI).

@@ -163,11 +163,16 @@ cw_f2 F2 VSS 5f
 xrn RUNN RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrp RUNN RUN AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrep PK PK WE WE sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcl GATE RUNN PK VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* half-size dummy on GATE, which takes back the charge the park switch leaves there as
-* it opens; without it GATE fell by about 10 mV at the hand-over
+* park switch, a transmission gate because PK reaches 1.15 V at 10 uA and ss_cold, where an
+* NMOS switch alone left GATE 100 mV below PK
+xcl GATE RUNN PK VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xclp GATE RUN PK AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* half-size dummies on GATE, which take back the charge the park switch leaves there as
+* it opens; without them GATE fell by about 10 mV at the hand-over
 xcld GATE RUN GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclpd GATE RUNN GATE AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * feeds, 12.5 nA and 60, 300 or 1700 nA more by level, each behind a switch that is on
 * only while parked
