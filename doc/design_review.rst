@@ -229,4 +229,4 @@ runs, R15 to R21 from that reading.
        differ by 0.2 V.
      - costs margin
      - Shown at the crossing runs.
-     - doc/notes/crossings.md (runs outside CI).
+     - The crossings note, runs at tt_avdd_high and tt_avdd_low outside CI.

@@ -16,7 +16,23 @@ The currents come from a DC scratch deck with the replica, its feeds and a copy 
 With one park level near 100 nA, the first frame at 10 uA and M = 32 started with 6.7 pC on the double layer, and at 1 uA and M = 4 with 2.6 pC, against budgets of 2.5 and 1 pC (`signoff sim ... convert --corner tt` on commit a68fe10, first frame, q0_pc). Two things put it there:
 - OTA2 has to move GATE by nUt·ln(I/Ipark) at the hand-over, driven only by the sag at WE. The charge the sag takes from the double layer is about C_gate·ΔV_gate/(gm·Rs), independent of the current, about 6 pC for 100 nA to 10 uA;
 - until the hand-over the VWE line carries the sensor current less Mf's, and its own 5 ohm and the tie drop WE by 100 uV at 10 uA. When Mf takes over, WE steps up and the double layer follows with Rs·Cdl.
-A park near the sensor's current removes most of both. At 10 uA the second term is now an 88 uV step when the park current starts, about 2 us after PD falls, and 30% of it is still on the double layer at the first integration clock. The same runs on commit 523ac46 gave q0_pc = -3.0 pC at 10 uA, -0.65 pC at 1 uA and 0.14 pC at 100 nA at tt. The rows handover_charge_10u, _1u and _100n now hold q0 to its budget at every corner.
+A park near the sensor's current removes most of both. At 10 uA the second term is now an 88 uV step when the park current starts, about 2 us after PD falls, and 30% of it is still on the double layer at the first integration clock. The same runs on commit 523ac46 gave q0_pc = -3.0 pC at 10 uA, -0.65 pC at 1 uA and 0.14 pC at 100 nA at tt. The rows handover_charge_1u and _100n hold q0 to its budget at every corner (0.64 and 0.18 pC at worst in the full run on commit 3443d69). handover_charge_10u does not, and stays open in signoff/pending.
+
+## The 10 uA floor
+
+In power-down the strong tie carries the whole sensor current into the VWE line, so WE sits I·(R_tie + R_line) below VWE and the double layer holds that. Once Mf's park current starts, about 2 us after PD falls, the line carries only the difference, WE steps back up, and the double layer follows through Rs + R_tie + R_line with about 10 us. The part still there at the first integration clock, about 15 us later, is
+
+Q0 ≈ I·(R_tie + R_line)·Cdl·exp(−Δt/((Rs + R_tie + R_line)·Cdl)) ≈ 10 uA · 10 ohm · 100 nF · 0.27 ≈ 2.7 pC
+
+against a budget of 2.5 pC. Neither resistance belongs to the park, and Δt is set by the wake budget (first integration clock no later than edge 9), so no park level removes it. What the park does set is the small remainder on top of it. Three attempts, each with `signoff sim ... convert --corner C` at 10 uA and M = 32, first frame:
+
+| Attempt | Commit | q0_size_pc (tt, ss_cold, ff_hot) |
+|---|---|---|
+| one park level near 100 nA | a68fe10 | 6.7 at tt |
+| park level from the range (PARK1 to PARK3), n-channel park switch | 3443d69 (full run) | 2.93 to 3.94 over the corners |
+| park switch as a transmission gate with half-size dummies | d450300 | 3.01, 2.93, 2.92 |
+
+The last is within 0.3 pC of the floor above. The first frame's error at 10 uA meets its rows with this charge (error_m32 worst 0.66% over the corners in the run on 3443d69), because the windows count 2.9 pC about 5.8 times against a frame of 5120 pC, 0.33%.
 
 ## Releasing the park
 
@@ -24,4 +40,4 @@ Three faults showed at the hand-over, each seen at 10 uA in a scratch copy of th
 - the park switch opened on the same edge on which the feed was cut and PK shorted to WE, so PK fell through the still-conducting switch and pulled GATE down by 49 mV. The feed is now cut about 25 ns later, from a starved inverter, once the switch is open;
 - that delayed edge was slow, so the feed's pass gate and its pull-up conducted together for tens of ns and pulled the IB2 line to 1.97 V, which stopped OTA2 and set the conveyor ringing for 2 us. The delayed edge is squared up again before it reaches them;
 - PK shorted to WE still pulled GATE down by 31 mV through the gate capacitance of the auxiliary pair, which has PK on one input and OUT on the other. PK is no longer shorted. It sinks onto WE through the replica once the feed is cut.
-A half-size dummy beside the park switch takes back the charge the switch leaves on GATE.
+The park switch is a transmission gate, and a half-size dummy of each polarity on GATE takes back the charge the switch leaves there.
