@@ -4,7 +4,7 @@ lagless-amp-adc is a current-to-digital macro for one amperometric gas-sensor ch
 
     N = 256 * Iin / (M * Iref)
 
-so that Iin = M * Iref * N / 256, with Iref = 350 nA from the system and M = 1, 2, 4, 8, 16 or 32 set on pins. Neither the integrating capacitor nor the clock period enters the result. The channel converts 100 nA to 10 uA and runs from 1.7 to 1.9 V between 0 and 70 C on a 500 kHz clock. It is meant to wake from power-down within 20 us, so that the host can duty-cycle it: the controller starts the first conversion 10 to 12 us after PD falls, but the conveyor does not yet settle in that time after a power-down (see Results).
+so that Iin = M * Iref * N / 256, with Iref = 350 nA from the system and M = 1, 2, 4, 8, 16 or 32 set on pins. Neither the integrating capacitor nor the clock period enters the result. The channel converts 100 nA to 10 uA and runs from 1.7 to 1.9 V between 0 and 70 C on a 500 kHz clock. It wakes from power-down in time for the host to duty-cycle it: the first integration clock comes 16.7 us after PD falls, and the first frame already meets its error bar.
 
 The technique follows H. Li, S. Boling and A. J. Mason, "Power Efficient Instrumentation with 100 fA-Sensitivity and 164 dB-Dynamic Range for Wearable Chronoamperometric Gas Sensor Arrays" (IEEE ISCAS 2015, Sections II and III), and H. Li's dissertation "Compact, Low-Power Microelectronic Instrumentation for Wearable Electrochemical Sensor Arrays in Health Hazard Monitoring" (Michigan State University, 2016, Chapter 4).
 
@@ -14,7 +14,8 @@ The technique follows H. Li, S. Boling and A. J. Mason, "Power Efficient Instrum
            AVDD                                                VCM
             |                                                   |
   VWE --[conveyor_amp]--GATE--.                    .---[ Cf 40 pF ]---.
-   |     OTA2, ties, park      |                    |                  |
+   |     OTA2 (auto-zeroed),   |                    |                  |
+   |     ties, park            |                    |                  |
    +--strong tie (PD)--+   Mf (lvt NMOS)   SUM ----+---[ OTA1 two-stage Miller ]--- VOUT --[comparator]--- D
    +--weak tie (wake)--+       |            ^       |   (integrator, reset switch)       StrongARM, SR latch
   WE ------------------+-------'            |       |                                            |
@@ -25,12 +26,12 @@ The technique follows H. Li, S. Boling and A. J. Mason, "Power Efficient Instrum
 
 | Block | File | Contents |
 |---|---|---|
-| conveyor_amp | ip/conveyor_amp.sp | OTA2 (folded cascode, lvt input pair), Mf park while RUN is low, strong and weak ties |
+| conveyor_amp | ip/conveyor_amp.sp | OTA2, a folded cascode with an lvt input pair, auto-zeroed at every wake through a weak-inversion nulling pair and a 15 pF MIM storage capacitor that a small auxiliary pair charges; Mf's park while RUN is low, at a level set by the frame's range; strong and weak ties from WE to VWE |
 | conveyor_core | ip/conveyor_core.sp | Mf, the 1:1 lvt mirror with its halves swapped under DEM, the MOD steering pair with dummies |
 | integrator | ip/integrator.sp | OTA1 (two-stage Miller), Cf of 40 pF in cap_mim_m3_1, reset switch |
 | comparator | ip/comparator.sp | clocked StrongARM, SR latch, clock gate |
 | reference | ip/reference.sp | IREF diode and its cascoded 1:1 copy, steered to SUM or DUMP by D |
-| bias | ip/bias.sp | bias currents from IREF, VCM divider, DUMP clamp, power-down gating |
+| bias | ip/bias.sp | bias currents from IREF, VCM divider, DUMP clamp, power-down gating, a hold on the NREF filter during the wake |
 | controller | rtl/controller.sv | wake sequence, frame and window counters, mirror swap, count, READY |
 
 ip/channel.sp joins the six analog blocks. ip/lagless_amp_adc.sp adds the controller, which runs as its RTL through ngspice's d_cosim (built by `make` with Verilator), and drives the analog controls through the kit's sky130_fd_sc_hd__buf_2 cells.
@@ -51,35 +52,71 @@ ip/channel.sp joins the six analog blocks. ip/lagless_amp_adc.sp adds the contro
 | RANGE0 to RANGE2 | out | log2 M of the frame that produced N |
 | READY | out | high for one clock after every completed frame |
 
+## Power-down and wake
+
+In power-down every bias and both current copies are off, the strong tie holds WE at VWE (the sensor current flows into the VWE line), OTA2's output is parted from Mf's gate and its storage capacitor is shorted. The wake is the auto-zero: OTA2 starts with the tie still closed, so its inputs see exactly the WE and VWE that the tie holds, and the auxiliary pair charges the storage capacitor until OTA2's output sits at Mf's parked gate voltage. When the conveyor takes over there is then almost nothing left for WE to step by.
+
+Edges are rising CLK edges counted from PD falling, so edge k comes (k − 1)·2 to k·2 us after it.
+
+| When | What happens |
+|---|---|
+| PD falls | biases start; ZERO_N releases the storage capacitor; BIAS_HOLD cuts the NREF filter off its input, so that the reference copy's kick as DUMP comes up does not reach the bias currents during the zero; Mf is parked at the level that PARK1 to PARK3 choose from the M pins |
+| falling edge before edge 6 | AZ_N rises: the correction is held and OTA2's output joins Mf's gate |
+| edge 6 | hand-over: RUN rises, the park lets go, the strong tie opens and the weak tie closes |
+| edge 8 | the weak tie opens and BIAS_HOLD falls; reset clock of the first frame |
+| edge 9 | first integration clock, 16 to 18 us after PD falls |
+
+RESET_N goes through the same sequence, so the convert bench, which starts from RESET_N, sees the same auto-zero and hand-over as a wake. The design notes in doc/notes/ give the reasons for each step and what went wrong before it (the hand-over at edge 6 because OTA2's zero needs up to 9 us at ss_cold, the park level by range because the double layer's charge at 10 uA depends on it).
+
 ## Results
 
-The table comes from the signoff run of commit d17bafe on this machine (`signoff run signoff/lagless_amp_adc.toml`, 13 min 49 s on 8 cores, 95 CPU-minutes). The clean-clone CI run of commit 781892a (`.ci/run`, 14 min 20 s) printed the same figures. Every figure is from the schematic: all six analog blocks as sky130 transistors from their SPICE netlists with estimated wire loads, the controller running as its RTL through d_cosim, and no layout extracted yet. Mismatch rows take ten fixed-seed samples at tt. The wake_time figures were worked out again by benches/measure.py from the same run's logs, after a fix that lets a frame whose pin current runs backwards count as a frame that misses its bar instead of stopping the measurement.
+The table comes from the signoff run of commit 35f4894 on this machine (`signoff run signoff/lagless_amp_adc.toml`, 25 min 47 s on 8 cores, 182 CPU-minutes). Every figure is from the schematic: all six analog blocks as sky130 transistors from their SPICE netlists with estimated wire loads, the controller running as its RTL through d_cosim, and no layout extracted yet. Mismatch rows take ten fixed-seed samples at tt. The conversion error of a frame is the larger of two, against the mean WE pin current and against the sensor's own current (the pin current less what charges the sensor's double layer), so a charge left on the electrode by the wake shows in it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Main function at tt, 100 nA to 10 uA | 3 % | 1.97 % | tt, 100 nA | met |
-| Main function at every corner, 100 nA to 10 uA | 3 % | 1.97 % | tt, 100 nA | met |
-| Conversion error, M = 32, 10 uA, tt | 1.5 % | 0.31 % | tt | met |
-| Conversion error, M = 32, 10 uA, every corner | 3 % | 0.31 % | tt | met |
-| Conversion error, M = 32, 10 uA, mismatch | 3 % | 2.88 % | tt, sample 6 | met |
-| Conversion error, M = 4, 1 uA, tt | 1.5 % | 0.11 % | tt | met |
-| Conversion error, M = 4, 1 uA, every corner | 3 % | 0.33 % | ff_hot | met |
-| Conversion error, M = 4, 1 uA, mismatch | 3 % | 1.94 % | tt, sample 6 | met |
-| Conversion error, M = 1, 100 nA, every corner | 3 % | 1.97 % | tt | met |
-| WE deviation through power-down, wake and modulation, 10 uA | 5 mV | 7.94 mV | tt | missed |
-| Wake time to the first frame within its error bar | 20 us | 1000 (no frame) | 100 nA, every corner | missed |
-| AVDD current in power-down | 100 nA | 6.3 nA | ff_hot | met |
-| Active AVDD current less the sensor current and its copy, M = 32, 10 uA | 12 uA | 6.30 uA | tt | met |
-| Conveyor loop phase margin, 100 nA and 10 uA | 45 deg | 50.3 deg | ff_hot, 100 nA | met |
+| Main function at tt, 100 nA to 10 uA | 3 % | 1.46 % | tt, 100 nA | met |
+| Main function at every corner, 100 nA to 10 uA | 3 % | 1.46 % | ss_cold, 100 nA | met |
+| Conversion error, M = 32, 10 uA, tt | 1.5 % | 0.21 % | tt | met |
+| Conversion error, M = 32, 10 uA, every corner | 3 % | 0.64 % | ss_cold | met |
+| Conversion error, M = 32, 10 uA, mismatch | 3 % | 0.65 % | tt, sample 7 | met |
+| Conversion error, M = 4, 1 uA, tt | 1.5 % | 0.48 % | tt | met |
+| Conversion error, M = 4, 1 uA, every corner | 3 % | 0.48 % | tt | met |
+| Conversion error, M = 4, 1 uA, mismatch | 3 % | 1.00 % | tt, sample 7 | met |
+| Conversion error, M = 1, 100 nA, every corner | 3 % | 1.46 % | ss_cold | met |
+| WE deviation through power-down, wake and modulation, 10 uA | 5 mV | 2.61 mV | ff_hot | met |
+| Wake time to the first frame within its error bar, 100 nA, 1 uA, 10 uA | 20 us | 16.7 us | every corner and current | met |
+| AVDD current in power-down | 100 nA | 15.9 nA | ff_hot | met |
+| Active AVDD current less the sensor current and its copy, M = 32, 10 uA | 12 uA | 8.48 uA | tt | met |
+| Conveyor loop phase margin, 100 nA and 10 uA | 45 deg | 59.6 deg | ff_hot, 10 uA | met |
 | Integrator loop phase margin | 45 deg | 60.7 deg | ff_hot | met |
 | Model against transistors, model's range | 1 %, 3 % | | | no model yet |
 | Controller bench, reset test, setup and hold slack, routing | 0 | | | not built yet |
-| Stretch: conversion error at M = 32, 10 uA, every corner | 1.5 % | 0.31 % | tt | met |
-| Stretch: wake time | 5 us | 1000 | | missed |
+| Stretch: conversion error at M = 32, 10 uA, every corner | 1.5 % | 0.64 % | ss_cold | met |
+| Stretch: wake time | 5 us | 16.7 us | every corner | missed |
 
-The wake rows miss because OTA2's bias lines take tens of microseconds to come up after PD falls, so the conveyor does not yet regulate when the controller hands the electrode over 4 to 6 us later. At 1 uA the first frame after wake already meets its bar (10.7 us at tt and ss_cold); at 10 uA it reads 8 to 20% low and the second frame is within 1.5%; at 100 nA no frame of the run meets it. Three recorded attempts at OTA2's start have not fixed this yet, and doc/notes/ keeps what each one found. The conversion error is taken against the mean WE pin current over the frame. Against the sensor's own current the first frame of a convert run at 100 nA reads 4.3% low at tt, because the electrode is still settling after the controller's hand-over. Signoff's own full table is build/signoff/lagless_amp_adc/spec/table.md after a run.
+The project's own rows hold the wake's parts to the error budget:
 
-The open items, each with its reason, are in signoff/pending: the two wake rows, the model, the controller's bench and flow, the drawn core, the datasheet, the planted faults that wait for those parts, the crossing runs, the noise estimate and the forced-offset runs of the design review.
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Offset left at WE after auto-zero, OTA2's offset forced to +2 and -2 mV | 20 uV | 2.18 uV | tt | met |
+| OTA2's output against the park voltage as the correction is held | 25 mV | 5.54 mV | ss_cold | met |
+| PD falling to a zero settled within 5 uV | 9 us | 8.95 us | ss_cold | met |
+| Drift of the held correction at WE over a second awake | 1 mV/s | 0.42 mV/s | ff_hot | met |
+| Wake time with the storage node preset to either rail, 100 nA | 20 us | 16.7 us | tt | met |
+| Wake time after a PD pulse shorter than a clock, 100 nA | 20 us | 16.7 us | tt | met |
+| Double layer's charge at the first integration clock, 10 uA, M = 32 | 2.5 pC | 3.01 pC | tt | missed, out of reach |
+| Double layer's charge at the first integration clock, 1 uA, M = 4 | 1 pC | 0.64 pC | tt | met |
+| Double layer's charge at the first integration clock, 100 nA, M = 1 | 0.25 pC | 0.17 pC | ff_hot | met |
+
+Signoff's own full table is build/signoff/lagless_amp_adc/spec/table.md after a run.
+
+The charge at 10 uA misses its budget of 2.5 pC by about 0.5 pC. In power-down the strong tie carries the whole sensor current into the VWE line, and the 10 ohm of tie and line leave about 2.7 pC on the double layer at the first integration clock whatever Mf's park does, so the row stands as out of reach after three recorded attempts. The conversion rows are met with it, because the windows of a 10 uA frame count 3 pC about 5.8 times against 5120 pC (0.34%).
+
+The conveyor's noise is an estimate, since ngspice has no periodic noise analysis and its devices are silent in a transient run. `.noise` across the double layer, weighted by what a frame counts (noise_conveyor, on commit d450300), gives 1.9 to 2.3% of a frame at 1 sigma at 100 nA and 1.1 to 1.2% at 10 uA over the three corners, against the 0.3% that the error budget allows. OTA2's input pair and its folding sinks set it. The transient rows above do not contain it.
+
+Outside CI, every block bench also ran once at the crossings that the specification's ranges allow (slow and fast transistors, hot, at 1.7 V, passives against transistors, and AVDD 0.2 V above and below DVDD), on commit d450300. No block stopped working, and every row held except OTA2's zero time at slow transistors, 0 C, 1.7 V and low passives, which reads 9.47 us against 9 us while the offset left at the earliest hold stays at 8.0 uV.
+
+The open items, each with its reason, are in signoff/pending: the 10 uA charge above, the model, the controller's bench and flow, the drawn core, the datasheet, the planted faults that wait for those parts, the noise estimate, the zero time at that crossing and the forced-offset runs of the design review on the whole channel.
 
 ## Using it
 
@@ -87,7 +124,7 @@ The open items, each with its reason, are in signoff/pending: the two wake rows,
 
 The project needs the `signoff` command (installed on the project's machines under /opt/signoff). signoff runs the benches at the specification's corners and with fixed-seed mismatch, holds each figure to its limit, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is the state of this project until every row is met. Besides signoff, a run needs ngspice 45 with d_cosim, Verilator, Python 3 with pytest, and the sky130A kit under $PDK_ROOT. `.ci/run` checks for them and installs the Python packages.
 
-One transistor frame at tt costs 87 s of CPU time when it runs alone (`make`, 10 uA, one frame plus the 15 us before it, timed with `time` on this machine) and 92 to 117 s at 100 nA, 1 uA, 2 uA and 10 uA while other runs shared the machine (ngspice user time from /usr/bin/time). The whole signoff run above took 95 CPU-minutes.
+The whole signoff run took 25 min 47 s and 182 CPU-minutes on 8 cores, against 13 min 49 s and 95 CPU-minutes for the run of commit d17bafe, before OTA2 was auto-zeroed. Summing each run's wall time from its files, the 44 convert runs took about 117 minutes and the 12 wake runs about 65, and the block and loop benches about one minute together. CI_TIMING
 
 ## Layout of the repository
 
@@ -95,7 +132,7 @@ One transistor frame at tt costs 87 s of CPU time when it runs alone (`make`, 10
 |---|---|
 | ip/ | one subcircuit a file, channel.sp, lagless_amp_adc.sp |
 | rtl/ | the controller and its d_cosim wrapper |
-| benches/ | the ngspice decks, the shared sensor fixture and whole-macro bench (macro_bench.sp), block benches in benches/blocks/, and measure.py, which turns what the convert and wake decks print into figures |
+| benches/ | the ngspice decks, the shared sensor fixture and whole-macro bench (macro_bench.sp), block benches in benches/blocks/, measure.py, which turns what the convert and wake decks print into figures, and noise.py, which weights the `.noise` spectrum by what a frame counts |
 | signoff/ | the configuration, the locked limits copy, and pending (the open items) |
 | tests/ | pytest for the measurement code; tests/cases/ holds our own inputs, tests/faults/ the planted faults |
-| doc/ | design_review.rst, notes/ (each design failure met, with cause and fix) |
+| doc/ | design_review.rst, notes/ (each design failure met, with cause and fix, the noise estimate and the crossing runs) |
