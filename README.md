@@ -110,7 +110,7 @@ The project's own rows hold the wake's parts to the error budget:
 
 Signoff's own full table is build/signoff/lagless_amp_adc/spec/table.md after a run.
 
-The charge at 10 uA misses its budget of 2.5 pC by about 0.5 pC. In power-down the strong tie carries the whole sensor current into the VWE line, and the 10 ohm of tie and line leave about 2.7 pC on the double layer at the first integration clock whatever Mf's park does, so the row stands as out of reach after three recorded attempts. The conversion rows are met with it, because the windows of a 10 uA frame count 3 pC about 5.8 times against 5120 pC (0.34%).
+The charge at 10 uA misses its budget of 2.5 pC by about 0.5 pC. In power-down the strong tie carries the whole sensor current into the VWE line, and the 10 ohm of tie and line leave about 2.7 pC on the double layer at the first integration clock whatever Mf's park does, so the row stands as out of reach after three recorded attempts (design notes "Hand-over charge at 10 uA", first to third attempt). The conversion rows are met with it, because the windows of a 10 uA frame count 3 pC about 5.8 times against 5120 pC (0.34%).
 
 The conveyor's noise is an estimate, since ngspice has no periodic noise analysis and its devices are silent in a transient run. `.noise` across the double layer, weighted by what a frame counts (noise_conveyor, on commit d450300), gives 1.9 to 2.3% of a frame at 1 sigma at 100 nA and 1.1 to 1.2% at 10 uA over the three corners, against the 0.3% that the error budget allows. OTA2's input pair and its folding sinks set it. The transient rows above do not contain it.
 
@@ -124,7 +124,7 @@ The open items, each with its reason, are in signoff/pending: the 10 uA charge a
 
 The project needs the `signoff` command (installed on the project's machines under /opt/signoff). signoff runs the benches at the specification's corners and with fixed-seed mismatch, holds each figure to its limit, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is the state of this project until every row is met. Besides signoff, a run needs ngspice 45 with d_cosim, Verilator, Python 3 with pytest, and the sky130A kit under $PDK_ROOT. `.ci/run` checks for them and installs the Python packages.
 
-The whole signoff run took 25 min 47 s and 182 CPU-minutes on 8 cores, against 13 min 49 s and 95 CPU-minutes for the run of commit d17bafe, before OTA2 was auto-zeroed. Summing each run's wall time from its files, the 44 convert runs took about 117 minutes and the 12 wake runs about 65, and the block and loop benches about one minute together. CI_TIMING
+The whole signoff run took 25 min 47 s and 182 CPU-minutes on 8 cores, against 13 min 49 s and 95 CPU-minutes for the run of commit d17bafe, before OTA2 was auto-zeroed. Summing each run's wall time from its files, the 44 convert runs took about 117 minutes and the 12 wake runs about 65, and the block and loop benches about one minute together. A clean-clone CI run of commit dbc1cec (`.ci/run` with an empty HOME) took 25 min 40 s, of which `make check` took 1533 s, against 14 min 20 s for commit 781892a, so the auto-zeroed wake and its rows lengthen CI by about 11 minutes and keep it under the 30 minutes that CI aims at.
 
 ## Layout of the repository
 

@@ -18,21 +18,9 @@ With one park level near 100 nA, the first frame at 10 uA and M = 32 started wit
 - until the hand-over the VWE line carries the sensor current less Mf's, and its own 5 ohm and the tie drop WE by 100 uV at 10 uA. When Mf takes over, WE steps up and the double layer follows with Rs·Cdl.
 A park near the sensor's current removes most of both. At 10 uA the second term is now an 88 uV step when the park current starts, about 2 us after PD falls, and 30% of it is still on the double layer at the first integration clock. The same runs on commit 523ac46 gave q0_pc = -3.0 pC at 10 uA, -0.65 pC at 1 uA and 0.14 pC at 100 nA at tt. The rows handover_charge_1u and _100n hold q0 to its budget at every corner (0.64 and 0.18 pC at worst in the full run on commit 3443d69). handover_charge_10u does not, and stays open in signoff/pending.
 
-## The 10 uA floor
+## The 10 uA charge
 
-In power-down the strong tie carries the whole sensor current into the VWE line, so WE sits I·(R_tie + R_line) below VWE and the double layer holds that. Once Mf's park current starts, about 2 us after PD falls, the line carries only the difference, WE steps back up, and the double layer follows through Rs + R_tie + R_line with about 10 us. The part still there at the first integration clock, about 15 us later, is
-
-Q0 ≈ I·(R_tie + R_line)·Cdl·exp(−Δt/((Rs + R_tie + R_line)·Cdl)) ≈ 10 uA · 10 ohm · 100 nF · 0.27 ≈ 2.7 pC
-
-against a budget of 2.5 pC. Neither resistance belongs to the park, and Δt is set by the wake budget (first integration clock no later than edge 9), so no park level removes it. What the park does set is the small remainder on top of it. Three attempts, each with `signoff sim ... convert --corner C` at 10 uA and M = 32, first frame:
-
-| Attempt | Commit | q0_size_pc (tt, ss_cold, ff_hot) |
-|---|---|---|
-| one park level near 100 nA | a68fe10 | 6.7 at tt |
-| park level from the range (PARK1 to PARK3), n-channel park switch | 3443d69 (full run) | 2.93 to 3.94 over the corners |
-| park switch as a transmission gate with half-size dummies | d450300 | 3.01, 2.93, 2.92 |
-
-The last is within 0.3 pC of the floor above. The first frame's error at 10 uA meets its rows with this charge (error_m32 worst 0.66% over the corners in the run on 3443d69), because the windows count 2.9 pC about 5.8 times against a frame of 5120 pC, 0.33%.
+Three attempts at the 10 uA charge are recorded on their own: "Hand-over charge at 10 uA: first attempt, one park level", "second attempt, park level from the range" and "third attempt, park switch as a transmission gate". The last leaves 2.92 to 3.01 pC against 2.5 pC, within 0.3 pC of a floor of about 2.7 pC that the strong tie and the VWE line set in power-down, and the row stands as out of reach.
 
 ## Releasing the park
 
