@@ -24,6 +24,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: build test
+	@echo "== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -120,7 +120,7 @@ The open items, each with its reason, are in signoff/pending: the 10 uA charge a
 
 ## Using it
 
-`make` builds the controller's co-simulation library and runs one conversion at the typical corner (10 uA by default, `make IIN=1u` for another current, with M from the range rule); the line it prints holds `n_code`, the N of the first frame. `make check` is what CI runs: it builds everything, runs the measurement tests (pytest) and then `signoff run` on each configuration in signoff/.
+`make` builds the controller's co-simulation library and runs one conversion at the typical corner (10 uA by default, `make IIN=1u` for another current, with M from the range rule); the line it prints holds `n_code`, the N of the first frame. `make check` is what CI runs: it builds everything, runs the measurement tests (pytest), prints the open items of signoff/pending and then runs `signoff run` on each configuration in signoff/.
 
 The project needs the `signoff` command (installed on the project's machines under /opt/signoff). signoff runs the benches at the specification's corners and with fixed-seed mismatch, holds each figure to its limit, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is the state of this project until every row is met. Besides signoff, a run needs ngspice 45 with d_cosim, Verilator, Python 3 with pytest, and the sky130A kit under $PDK_ROOT. `.ci/run` checks for them and installs the Python packages.
 
