@@ -104,10 +104,6 @@ module controller #(
             endcase
     end
 
-    // The bias block's filter holds from the release of power-down until the first reset
-    // clock, while the reference copy forms again and kicks its input.
-    assign bias_hold = !sleep && (state == OFF || state == BLANK);
-
     // D moves just after the rising edge, so it is taken in mid-period
     logic d_fall;
     always_ff @(negedge clk or posedge sleep) begin
@@ -125,6 +121,10 @@ module controller #(
     logic [7:0] next_index;
     logic       next_window;
     logic       swap_due;
+
+    // The bias block's filter holds from the release of power-down until the first reset
+    // clock, while the reference copy forms again and kicks its input.
+    assign bias_hold = !sleep && (state == OFF || state == BLANK);
 
     assign last_clock  = (clock_index == 8'd255);
     assign next_index  = clock_index + 8'd1;
