@@ -160,19 +160,25 @@ def wake_figures(values):
 FIGURES = {"convert": convert_figures, "wake": wake_figures}
 
 
+def report(script, figures_of):
+    """Print the figures as "name = value" for signoff, or the reason they can't be had."""
+    try:
+        figures = figures_of()
+    except (OSError, MeasureError) as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in FIGURES:
         print(f"usage: measure.py {'|'.join(FIGURES)} [LOG]", file=sys.stderr)
         return 2
     log = Path(argv[2]) if len(argv) == 3 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        figures = FIGURES[argv[1]](read_values(log.read_text(errors="replace")))
-    except (OSError, MeasureError) as error:
-        print(f"measure.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("measure.py",
+                  lambda: FIGURES[argv[1]](read_values(log.read_text(errors="replace"))))
 
 
 if __name__ == "__main__":

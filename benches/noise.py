@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, need, read_values
+from measure import MeasureError, need, read_values, report
 
 FRAME_CLOCKS = 256
 SPECTRUM = "noise_spectrum.txt"
@@ -59,16 +59,13 @@ def noise_figures(frequency, density, iin, cdl, ts, m):
 
 def main(argv):
     folder = Path(argv[1]) if len(argv) == 2 else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
+
+    def figures():
         values = read_values((folder / "run.log").read_text(errors="replace"))
         iin, cdl, ts, m = need(values, "iin", "sensor_cdl", "tclk", "mgroup")
-        figures = noise_figures(*read_spectrum(folder / SPECTRUM), iin, cdl, ts, m)
-    except (OSError, MeasureError) as error:
-        print(f"noise.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return noise_figures(*read_spectrum(folder / SPECTRUM), iin, cdl, ts, m)
+
+    return report("noise.py", figures)
 
 
 if __name__ == "__main__":
