@@ -28,6 +28,16 @@ rpar sup iref 1g
 cpar iref 0 0.5p
 .ends
 
+* range rule: the smallest M with iin <= 0.9*M*Iref, unless m (1 to 32) is given
+.param iref_nom=350n
+.func range_m(i, m) {m >= 1 ? min(m, 32) : i <= 0.9*iref_nom ? 1 : i <= 1.8*iref_nom ? 2 :
++ i <= 3.6*iref_nom ? 4 : i <= 7.2*iref_nom ? 8 : i <= 14.4*iref_nom ? 16 : 32}
+
+* Mf's park level for a range, one bit each, as the controller sets PARK1 to PARK3
+.func park1_of(m) {(m == 2 || m == 4) ? 1 : 0}
+.func park2_of(m) {(m == 8 || m == 16) ? 1 : 0}
+.func park3_of(m) {m >= 32 ? 1 : 0}
+
 * logic input through a driver's impedance
 .subckt pin_driver out in
 rdrv in out 200

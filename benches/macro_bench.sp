@@ -4,13 +4,11 @@
 .include ip/channel.sp
 .include ip/lagless_amp_adc.sp
 
-.param iref_nom=350n
 .param tclk=2u
 
-* range rule: the smallest M with iin <= 0.9*M*Iref, unless m is given
-.param mauto={iin <= 0.9*iref_nom ? 0 : iin <= 1.8*iref_nom ? 1 : iin <= 3.6*iref_nom ? 2 :
-+ iin <= 7.2*iref_nom ? 3 : iin <= 14.4*iref_nom ? 4 : 5}
-.param mcode={m >= 32 ? 5 : m >= 16 ? 4 : m >= 8 ? 3 : m >= 4 ? 2 : m >= 2 ? 1 : m >= 1 ? 0 : mauto}
+* M pins for the range
+.param mgroup={range_m(iin, m)}
+.param mcode={mgroup >= 32 ? 5 : mgroup >= 16 ? 4 : mgroup >= 8 ? 3 : mgroup >= 4 ? 2 : mgroup >= 2 ? 1 : 0}
 .param mbit0={mcode - 2*floor(mcode/2)}
 .param mbit1={floor(mcode/2) - 2*floor(mcode/4)}
 .param mbit2={floor(mcode/4)}

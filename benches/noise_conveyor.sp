@@ -5,13 +5,10 @@ Conveyor noise across the double layer, an estimate from .noise
 .include benches/fixture.sp
 .param iin=1u
 .param m=0
-.param iref_nom=350n
 .param tclk=2u
 
 * range rule of the convert bench unless m is given
-.param mauto={iin <= 0.9*iref_nom ? 1 : iin <= 1.8*iref_nom ? 2 : iin <= 3.6*iref_nom ? 4 :
-+ iin <= 7.2*iref_nom ? 8 : iin <= 14.4*iref_nom ? 16 : 32}
-.param mgroup={m >= 1 ? min(m, 32) : mauto}
+.param mgroup={range_m(iin, m)}
 .csparam vdd_cs={vdd}
 .csparam iin={iin}
 .csparam tclk={tclk}
@@ -46,12 +43,9 @@ xdr5 dem dem_src pin_driver
 xdr6 az_n az_src pin_driver
 
 * Mf's park level for this range, as the controller sets it
-.param park1={(mgroup == 2 || mgroup == 4) ? vdd : 0}
-.param park2={(mgroup == 8 || mgroup == 16) ? vdd : 0}
-.param park3={mgroup >= 32 ? vdd : 0}
-vpark1 park1 0 {park1}
-vpark2 park2 0 {park2}
-vpark3 park3 0 {park3}
+vpark1 park1 0 {vdd*park1_of(mgroup)}
+vpark2 park2 0 {vdd*park2_of(mgroup)}
+vpark3 park3 0 {vdd*park3_of(mgroup)}
 
 xs we far sensor iin={iin}
 xv vwe far vwe_source

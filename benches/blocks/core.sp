@@ -2,15 +2,12 @@ Conveyor core: hand-over and modulation with the Randles sensor
 .include benches/fixture.sp
 .param iin=10u
 .param m=0
-.param iref_nom=350n
 .param tclk=2u
 .param thand=10u
 .param tstop=510u
 
 * range rule of the convert bench unless m is given
-.param mauto={iin <= 0.9*iref_nom ? 1 : iin <= 1.8*iref_nom ? 2 : iin <= 3.6*iref_nom ? 4 :
-+ iin <= 7.2*iref_nom ? 8 : iin <= 14.4*iref_nom ? 16 : 32}
-.param mgroup={m >= 1 ? min(m, 32) : mauto}
+.param mgroup={range_m(iin, m)}
 
 * first window three clocks after the hand-over, then one every mgroup clocks
 .param twin={thand + 3*tclk}
@@ -69,7 +66,11 @@ xv vwe far vwe_source
 
 * pin and Mf meters
 vpin we_pin we 0
-xamp avdd 0 we_pin vwe gate vcasp ib2 run tie_n weak az_n zero_n pd 0 0 0 conveyor_amp
+* Mf parked at the level the controller sets for this range
+vpark1 park1 0 {vdd*park1_of(mgroup)}
+vpark2 park2 0 {vdd*park2_of(mgroup)}
+vpark3 park3 0 {vdd*park3_of(mgroup)}
+xamp avdd 0 we_pin vwe gate vcasp ib2 run tie_n weak az_n zero_n pd park1 park2 park3 conveyor_amp
 xcore avdd 0 we_core gate vcasp sum dump_core mod dem conveyor_core
 vdump dump_core dump 0
 vmf we_core we_pin 0

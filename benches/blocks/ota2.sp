@@ -5,8 +5,9 @@ OTA2 block: auto-zero with its raw offset forced to +vforce and -vforce, through
 .param vforce=2m
 
 * Edges as the controller gives them at the worst phase: ZERO_N as PD falls, the hold
-* half a clock before edge 6, 9 us after PD falls, and the hand-over on edge 6, the weak tie
-* open at edge 8, and the bias block's filter held from PD falling to edge 8. thold moves the hold later for the zero-time row.
+* half a clock before edge 6, 9 us after PD falls, and the hand-over on edge 6, the weak
+* tie open at edge 8, and the bias block's filter held from PD falling to edge 8. thold
+* moves the hold later for the zero-time row.
 .param tpd=5u
 .param tzero={tpd}
 .param thold={tpd+9u}
