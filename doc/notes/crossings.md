@@ -13,7 +13,7 @@ The locked corners pair slow transistors with cold, low supply and high passives
 
 The split-supply corners use the typical conversion-error bar (`err_limit_pct = 1.5`). The block benches have no DVDD, so they did not run at the split-supply points. Besides the defaults, blk_ota2 also ran at `thold = 40u` (the setting of the ota2_zero_time row), loop_conveyor at 100 nA and 10 uA, convert at 100 nA (M = 1 by the range rule) and wake at 10 uA. For comparison the tt corner ran the same set, and blk_ota2 also ran at ss_cold and ff_hot. The drift row (ota2_drift, a one-second transient at ff_hot) did not run at any crossing.
 
-All runs are of commit d450300, each with `signoff sim build/crossings.toml BENCH --corner C -j 2`.
+All runs are of commit d450300, each with `signoff sim build/crossings.toml BENCH --corner C -j 2`, except blk_core, which ran again once its bench parked Mf at the level the controller sets for the range (10 uA, M = 32), on the benches of commit e6d35e3 with the same circuits.
 
 ## Results
 
@@ -22,7 +22,7 @@ Figures are as the benches print them. A blk_ota2 entry gives `zero_us` and `res
 | Crossing | Bench | Key figures | Verdict |
 |---|---|---|---|
 | tt | blk_ota2 | zero_us 6.78 (7.18), park_step_mv 4.59, residual_uv 2.18 (1.03), iq_ua 4.24, ipd_na 0.140 | ota2_zero_time, ota2_park_step and ota2_zero_residual met |
-| tt | blk_core | copy_err_pct 0.085, win_err_pct 0.014, we_dev_mv 1.30, qmiss_pc -1.65 | no row |
+| tt | blk_core | copy_err_pct 0.085, win_err_pct 0.014, we_dev_mv 0.49, qmiss_pc -2.46 | no row |
 | tt | blk_integrator | a0_db 89.6, charge_err_pct -0.036, vout_min_v 0.258, sum_peak_mv 158, vreset_mv 13.8 | no row |
 | tt | blk_comparator | trip_mv 4.77, delta_mv 9.07, kick_mv 13.3 | no row |
 | tt | blk_reference | gain_err_pct -0.007, vmin_v 0.399, qerr_pct -0.025, qerr_dump_lo_pct 0.147 | no row |
@@ -35,7 +35,7 @@ Figures are as the benches print them. A blk_ota2 entry gives `zero_us` and `res
 | ss_cold | blk_ota2 | zero_us 8.15 (8.95), park_step_mv 5.54, residual_uv 9.52 (0.95), iq_ua 3.88, ipd_na 0.069 | ota2_zero_time and ota2_park_step met |
 | ff_hot | blk_ota2 | zero_us 5.89 (5.89), park_step_mv 2.81, residual_uv 2.06 (1.19), iq_ua 4.50, ipd_na 8.308 | ota2_zero_time, ota2_park_step and ota2_zero_residual met |
 | ff_hot_low | blk_ota2 | zero_us 5.82 (5.82), park_step_mv 2.60, residual_uv 2.48 (1.58), iq_ua 4.30, ipd_na 8.039 | ota2_zero_time and ota2_park_step met, residual under 20 uV |
-| ff_hot_low | blk_core | copy_err_pct 0.194, win_err_pct -0.001, we_dev_mv 1.27, qmiss_pc -4.81 | no row |
+| ff_hot_low | blk_core | copy_err_pct 0.194, win_err_pct -0.001, we_dev_mv 0.58, qmiss_pc -5.65 | no row |
 | ff_hot_low | blk_integrator | a0_db 89.5, charge_err_pct -0.036, vout_min_v 0.128, sum_peak_mv 171, vreset_mv 15.0 | no row |
 | ff_hot_low | blk_comparator | trip_mv 4.75, delta_mv 10.25, kick_mv 13.4 | no row |
 | ff_hot_low | blk_reference | gain_err_pct -0.011, vmin_v 0.436, qerr_pct 0.011, qerr_dump_lo_pct 0.189 | no row |
@@ -44,7 +44,7 @@ Figures are as the benches print them. A blk_ota2 entry gives `zero_us` and `res
 | ff_hot_low | loop_conveyor, 100 nA | pm_deg 72.9, fc_khz 15.9, we_off_uv 1.0 | conveyor_stability met |
 | ff_hot_low | loop_conveyor, 10 uA | pm_deg 60.0, fc_khz 612.4, we_off_uv -22.1 | conveyor_stability met |
 | ss_hot_low | blk_ota2 | zero_us 7.19 (7.59), park_step_mv 5.56, residual_uv 6.05 (0.95), iq_ua 4.00, ipd_na 0.231 | ota2_zero_time and ota2_park_step met, residual under 20 uV |
-| ss_hot_low | blk_core | copy_err_pct -0.048, win_err_pct 0.043, we_dev_mv 1.24, qmiss_pc 5.40 | no row |
+| ss_hot_low | blk_core | copy_err_pct -0.048, win_err_pct 0.043, we_dev_mv 0.30, qmiss_pc 4.43 | no row |
 | ss_hot_low | blk_integrator | a0_db 89.5, charge_err_pct -0.034, vout_min_v 0.256, sum_peak_mv 172, vreset_mv 14.5 | no row |
 | ss_hot_low | blk_comparator | trip_mv 4.44, delta_mv 10.09, kick_mv 12.4 | no row |
 | ss_hot_low | blk_reference | gain_err_pct -0.010, vmin_v 0.444, qerr_pct 0.001, qerr_dump_lo_pct 0.131 | no row |
@@ -53,7 +53,7 @@ Figures are as the benches print them. A blk_ota2 entry gives `zero_us` and `res
 | ss_hot_low | loop_conveyor, 100 nA | pm_deg 65.0, fc_khz 16.5, we_off_uv 1.9 | conveyor_stability met |
 | ss_hot_low | loop_conveyor, 10 uA | pm_deg 63.8, fc_khz 652.2, we_off_uv 15.2 | conveyor_stability met |
 | ff_hot_rc_high | blk_ota2 | zero_us 6.72 (7.52), park_step_mv 4.78, residual_uv 15.60 (0.38), iq_ua 4.49, ipd_na 8.308 | ota2_zero_time and ota2_park_step met, residual under 20 uV |
-| ff_hot_rc_high | blk_core | copy_err_pct 0.303, win_err_pct -0.004, we_dev_mv 1.27, qmiss_pc -11.64 | no row |
+| ff_hot_rc_high | blk_core | copy_err_pct 0.303, win_err_pct -0.005, we_dev_mv 0.51, qmiss_pc -12.52 | no row |
 | ff_hot_rc_high | blk_integrator | a0_db 90.0, charge_err_pct -0.044, vout_min_v 0.357, sum_peak_mv 174, vreset_mv 14.9 | no row |
 | ff_hot_rc_high | blk_comparator | trip_mv 5.51, delta_mv 9.36, kick_mv 16.1 | no row |
 | ff_hot_rc_high | blk_reference | gain_err_pct 0.010, vmin_v 0.438, qerr_pct 0.052, qerr_dump_lo_pct 0.301 | no row |
@@ -62,7 +62,7 @@ Figures are as the benches print them. A blk_ota2 entry gives `zero_us` and `res
 | ff_hot_rc_high | loop_conveyor, 100 nA | pm_deg 74.1, fc_khz 16.5, we_off_uv 1.6 | conveyor_stability met |
 | ff_hot_rc_high | loop_conveyor, 10 uA | pm_deg 59.6, fc_khz 641.7, we_off_uv -13.8 | conveyor_stability met |
 | ss_cold_rc_low | blk_ota2 | zero_us 8.47 (9.47), park_step_mv 6.90, residual_uv 8.00 (0.91), iq_ua 3.89, ipd_na 0.069 | ota2_zero_time missed (9.47 us), ota2_park_step met, residual under 20 uV |
-| ss_cold_rc_low | blk_core | copy_err_pct -0.239, win_err_pct 0.037, we_dev_mv 1.31, qmiss_pc 13.85 | no row |
+| ss_cold_rc_low | blk_core | copy_err_pct -0.239, win_err_pct 0.036, we_dev_mv 0.35, qmiss_pc 13.08 | no row |
 | ss_cold_rc_low | blk_integrator | a0_db 89.1, charge_err_pct -0.030, vout_min_v 0.143, sum_peak_mv 148, vreset_mv 13.0 | no row |
 | ss_cold_rc_low | blk_comparator | trip_mv 3.83, delta_mv 9.18, kick_mv 10.8 | no row |
 | ss_cold_rc_low | blk_reference | gain_err_pct -0.012, vmin_v 0.375, qerr_pct 0.005, qerr_dump_lo_pct 0.160 | no row |
