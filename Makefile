@@ -3,14 +3,26 @@ PYTHON ?= python3
 IIN ?= 10u
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/controller_cosim.so
+GDS := build/layout/conveyor_core.gds
 
-.PHONY: all build test check clean
+.PHONY: all build layout plots test check clean
 
 # one typical conversion; prints N as n_code
 all: build
 	signoff sim signoff/lagless_amp_adc.toml convert --corner tt --samples 0 --at iin=$(IIN) --at m=0
 
-build: $(COSIM)
+build: $(COSIM) layout
+
+# the drawn conveyor core; the GDS stays in build/
+layout: $(GDS)
+
+$(GDS): layout/conveyor_core.py
+	mkdir -p build/layout
+	$(PYTHON) layout/conveyor_core.py $@
+
+# the committed picture of the layout (doc/conveyor_core_layout.png)
+plots: $(GDS)
+	$(PYTHON) layout/render.py $(GDS) doc/conveyor_core_layout.png
 
 # vlnggen names its library after a .v file, so the sources are joined into one
 $(COSIM): rtl/controller.sv rtl/controller_cosim.sv

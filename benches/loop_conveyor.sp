@@ -35,10 +35,10 @@ xv vwe far vwe_source
 
 * probe on GATE: vi in series, ii into OTA2's side
 * GATE is the only wire from conveyor_amp to conveyor_core, so the whole loop passes it.
-xamp avdd 0 we vwe gate_amp vcasp ib2 run tie_n weak az_n zero_n pd park1 park2 park3 conveyor_amp
+xamp avdd 0 we vwe gate_amp ib2 run tie_n weak az_n zero_n pd park1 park2 park3 conveyor_amp
 vi gate_amp gate dc 0 ac 0
 ii 0 gate_amp dc 0 ac 0
-xcore avdd 0 we gate vcasp sum dump mod dem conveyor_core
+xcore avdd 0 we gate sum dump mod dem conveyor_core
 
 * held correction
 * Once held, NG has no DC path, and an operating point left to the switch leakage

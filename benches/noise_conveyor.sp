@@ -50,8 +50,8 @@ vpark3 park3 0 {vdd*park3_of(mgroup)}
 xs we far sensor iin={iin}
 xv vwe far vwe_source
 
-xamp avdd 0 we vwe gate vcasp ib2 run tie_n weak az_n zero_n pd park1 park2 park3 conveyor_amp
-xcore avdd 0 we gate vcasp sum dump mod dem conveyor_core
+xamp avdd 0 we vwe gate ib2 run tie_n weak az_n zero_n pd park1 park2 park3 conveyor_amp
+xcore avdd 0 we gate sum dump mod dem conveyor_core
 
 * held correction, pinned at its auto-zero level as in the loop bench
 * NG has no DC path once held. lhold is a short at DC and open in .noise.

@@ -33,7 +33,8 @@ run shows the case so far.
        charge in time after wake, so the first frame at 100 nA reads about 6% low.
      - blocks
      - Mirror halves swapped once per window (dynamic element matching) so that small devices
-       serve; gate node kept small.
+       serve; gate node kept small. At M = 1, where the window is the whole frame, once a
+       frame.
      - wake_time at 100 nA; error_m4_1u_mismatch and error_m32_10u_mismatch; blk_core prints the
        copy's missing charge after hand-over (qmiss_pc).
    * - R3

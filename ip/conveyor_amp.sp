@@ -262,7 +262,7 @@ xw8 W7 WEAKG VWE VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 .ends conveyor_ties
 
 
-.subckt conveyor_amp AVDD VSS WE VWE GATE VCASP IB2 RUN TIE_N WEAK AZ_N ZERO_N PD PARK1 PARK2 PARK3
+.subckt conveyor_amp AVDD VSS WE VWE GATE IB2 RUN TIE_N WEAK AZ_N ZERO_N PD PARK1 PARK2 PARK3
 xota AVDD VSS VWE WE GATE PK IB2 AZ_N ZERO_N PD ota2
 xpark AVDD VSS WE GATE PK IB2 RUN PARK1 PARK2 PARK3 conveyor_park
 xties AVDD VSS WE VWE TIE_N WEAK conveyor_ties

@@ -1,6 +1,6 @@
 * conveyor core: Mf, DEM-swapped self-cascode lvt mirror, MOD steering pair
 
-.subckt conveyor_core AVDD VSS WE GATE VCASP SUM DUMP MOD DEM
+.subckt conveyor_core AVDD VSS WE GATE SUM DUMP MOD DEM
 
 * pass device, lvt W/L 16 for GATE headroom at ss; own p-well (deep n-well), body on WE
 xmf G GATE WE WE sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -52,10 +52,5 @@ xndba DEMB DEMI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xndbb DEMB DEMN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpdba dbm DEMI AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpdbb DEMB DEMN dbm AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* wire load estimates
-cw_g G VSS 20f
-cw_out OUT VSS 10f
-cw_gate GATE VSS 5f
 
 .ends conveyor_core

@@ -5,7 +5,8 @@
 // tie closes on that edge, and the weak tie opens again at edge 8 for the reset clock, so the
 // first integration clock is edge 9 whatever the hand-over edge.
 // Frames of one reset clock and 256 integration clocks then run back to back, each with a window
-// on the first clock of every group of M, one mirror swap per window and the decisions counted
+// on the first clock of every group of M, one mirror swap per window (one per frame at M = 1,
+// where the window is the whole frame) and the decisions counted
 // on the falling edge, and each ends by publishing N with its range and a one-clock READY.
 
 `timescale 1ns/1ps
@@ -182,7 +183,6 @@ module controller #(
                     clock_index <= 8'd0;
                     count       <= 9'd0;
                     mod         <= 1'b1;
-                    swap_due    <= (m_frame == 3'd0);
                 end
 
                 INTEGRATE: begin
@@ -197,8 +197,11 @@ module controller #(
                     end else begin
                         clock_index <= next_index;
                         mod         <= next_window;
-                        // swap in the first clock after each window, or in every clock at M = 1
-                        swap_due    <= (m_frame == 3'd0) || (mod && !next_window);
+                        // swap in the first clock after each window; at M = 1, where the window
+                        // is the whole frame, once, in clock 128, so that the halves share the
+                        // frame and the swap's charge lands once and not in every clock
+                        swap_due    <= (m_frame == 3'd0) ? (next_index == 8'd128)
+                                                         : (mod && !next_window);
                     end
                 end
             endcase

@@ -1,10 +1,14 @@
 Conveyor core: hand-over and modulation with the Randles sensor
 .include benches/fixture.sp
+* the core's neighbours, for the core's own configuration, where they are not cells
+.include ip/conveyor_amp.sp
+.include ip/reference.sp
+.include ip/bias.sp
 .param iin=10u
 .param m=0
 .param tclk=2u
 .param thand=10u
-.param tstop=510u
+.param tstop_groups=510u
 
 * range rule of the convert bench unless m is given
 .param mgroup={range_m(iin, m)}
@@ -12,14 +16,24 @@ Conveyor core: hand-over and modulation with the Randles sensor
 * first window three clocks after the hand-over, then one every mgroup clocks
 .param twin={thand + 3*tclk}
 .param tgroup={mgroup*tclk}
-.param ngroup={floor((tstop - twin)/tgroup)}
+.param ngroup={floor((tstop_groups - twin)/tgroup)}
 
-* the last two whole groups, one in each DEM phase
-.param tmeas={twin + (ngroup - 2)*tgroup}
-.param tmeas2={tmeas + tgroup}
-.param tmeas_end={tmeas + 2*tgroup}
+* M > 1: the last two whole groups, one in each DEM phase, the halves swapping in the clock
+* after each window. M = 1: a whole frame of 256 clocks from tframe, with its one swap in
+* the middle of clock 128, as the controller runs it.
+.param tframe={twin + 12*tclk}
+.param tswap={tframe + 128.5*tclk}
+.param tstop={mgroup > 1 ? tstop_groups : tframe + 257*tclk}
+.param tmeas={mgroup > 1 ? twin + (ngroup - 2)*tgroup : tframe}
+.param tmeas2={mgroup > 1 ? tmeas + tgroup : tswap}
+.param tmeas_end={mgroup > 1 ? tmeas + 2*tgroup : tframe + 256*tclk}
+.param tw1_end={mgroup > 1 ? tmeas + tclk : tmeas2}
+.param tw2_end={mgroup > 1 ? tmeas2 + tclk : tmeas_end}
+.param tdem={mgroup > 1 ? twin + 1.5*tclk : tswap}
 .param qpre={mgroup > 1 ? 0.2u : 0}
 .param qpost={mgroup > 1 ? 0.5u : 0}
+.csparam tw1_end={tw1_end}
+.csparam tw2_end={tw2_end}
 .csparam tmeas={tmeas}
 .csparam tmeas2={tmeas2}
 .csparam tmeas_end={tmeas_end}
@@ -46,14 +60,14 @@ xl1 ib1 ib1 avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.5
 * Tie closed and Mf parked until the hand-over edge, weak tie for two blanking clocks.
 * MOD is high for the first clock of each group and DEM toggles at the falling clock
 * edge in the middle of the next clock, as the controller drives them. At M = 1 MOD
-* stays high and DEM toggles in every clock.
+* stays high and DEM toggles once, in the middle of the frame.
 vrun run_src 0 pwl(0 0 {thand} 0 {thand+1n} {vdd})
 vtie tie_src 0 pwl(0 0 {thand} 0 {thand+1n} {vdd})
 vweak weak_src 0 pwl(0 0 {thand} 0 {thand+1n} {vdd} {thand+2*tclk} {vdd} {thand+2*tclk+1n} 0)
 vaz az_src 0 pwl(0 0 {thand-tclk/2} 0 {thand-tclk/2+1n} {vdd})
 vzero zero_n 0 {vdd}
 vmod mod_src 0 pulse(0 {vdd} {twin} 1n 1n {mgroup > 1 ? tclk-1n : 1} {mgroup > 1 ? tgroup : 2})
-vdem dem_src 0 pulse(0 {vdd} {twin+1.5*tclk} 1n 1n {tgroup-1n} {2*tgroup})
+vdem dem_src 0 pulse(0 {vdd} {tdem} 1n 1n {mgroup > 1 ? tgroup-1n : 1} {mgroup > 1 ? 2*tgroup : 2})
 xdr1 run run_src pin_driver
 xdr2 tie_n tie_src pin_driver
 xdr3 weak weak_src pin_driver
@@ -70,8 +84,8 @@ vpin we_pin we 0
 vpark1 park1 0 {vdd*park1_of(mgroup)}
 vpark2 park2 0 {vdd*park2_of(mgroup)}
 vpark3 park3 0 {vdd*park3_of(mgroup)}
-xamp avdd 0 we_pin vwe gate vcasp ib2 run tie_n weak az_n zero_n pd park1 park2 park3 conveyor_amp
-xcore avdd 0 we_core gate vcasp sum dump_core mod dem conveyor_core
+xamp avdd 0 we_pin vwe gate ib2 run tie_n weak az_n zero_n pd park1 park2 park3 conveyor_amp
+xcore avdd 0 we_core gate sum dump_core mod dem conveyor_core
 vdump dump_core dump 0
 vmf we_core we_pin 0
 
@@ -87,10 +101,8 @@ let wedev = abs(v(we) - v(vwe))*1000
 meas tran we_dev_mv max wedev
 meas tran we_mod_mv max wedev from=40u to=$&tstop
 
-* copy against Mf over the two measured windows
+* copy against Mf over the two measured windows (at M = 1 the two halves of the frame)
 * The SUM integral runs past each window to count the switch charge.
-let tw1_end = tmeas + tclk
-let tw2_end = tmeas2 + tclk
 let ts1 = tmeas - qpre
 let ts1_end = tw1_end + qpost
 let ts2 = tmeas2 - qpre

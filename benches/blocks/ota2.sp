@@ -62,7 +62,7 @@ xota avdd_amp 0 vwe we_ota gate pk ib2 az_n zero_n pd ota2
 xpark avdd_amp 0 we gate pk ib2 run 0 0 0 conveyor_park
 xties avdd_amp 0 we vwe tie_n weak conveyor_ties
 cw_gate gate 0 5f
-xcore avdd 0 we gate vcasp sum dump mod dem conveyor_core
+xcore avdd 0 we gate sum dump mod dem conveyor_core
 xir iref iref_source
 xref avdd 0 iref sum dump 0 pd nref nrefc reference
 xbias avdd 0 pd hold nref nrefc ib1 ib2 vcm dump bias

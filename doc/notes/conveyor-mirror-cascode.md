@@ -4,7 +4,8 @@ A wide-swing mirror with a fixed cascode gate (VCASP) cannot cover 100 nA to 11 
 W/L = 8 lvt mains, Vsg runs from 0.20 V (ff, 70 C, 100 nA) to 0.82 V (ss, 0 C, 11 uA), and
 no single VCASP keeps both the mains and the diode-side cascode saturated at both ends.
 The core therefore uses self-cascodes (cascode gates on the mirror gate G, W/L 37 times
-that of the mains), and VCASP is not used.
+that of the mains), and VCASP is not used; the port was removed when the core was
+drawn (see the note on the floating VCASP).
 
 The first self-cascodes (W/L 171, L = 0.35) gave a systematic copy error of +0.5% at tt and
 +1.7% at ff_hot, 100 nA (ideal-amplifier DC sweep). The copy cascode drain sits at SUM
