@@ -17,7 +17,6 @@ build: $(COSIM) layout
 layout: $(GDS)
 
 $(GDS): layout/conveyor_core.py
-	mkdir -p build/layout
 	$(PYTHON) layout/conveyor_core.py $@
 
 # the committed picture of the layout (doc/conveyor_core_layout.png)

@@ -38,6 +38,7 @@ STRIP = 290         # contacted diffusion: 170 cut + 2 x 60 (licon.5c, and 55 to
 BAR_GAP = 200       # gate bar to diffusion (poly.4 asks 75, licon.14 asks 235 to pdiff)
 BAR = 330           # gate bar and poly pad: 170 cut + 2 x 80 (poly enclosure of licon)
 PAD_OFF = 450       # side pad centre beyond the diffusion's end
+PAD_REACH = PAD_OFF + 130   # a side pad's metal reaches this far beyond the diffusion
 M1W = 260           # first-metal stub: 150 via + 2 x 55 (via.4a)
 TRACK_PITCH = 700   # second-metal tracks, 300 wide, 400 apart
 TRACK_W = 300
@@ -145,9 +146,8 @@ class Core:
             self.box("poly", left, bar_near, right, bar_far)
             for px in pads:
                 self.gate_contact(net, px, bar_mid, down)
-        extent = (x0 - (PAD_OFF + 130 if any(g[1] == "left" for g in gates) else 0),
-                  x0 + width + (PAD_OFF + 130 if any(g[1] == "right" for g in gates) else 0))
-        return extent
+        return (x0 - (PAD_REACH if any(g[1] == "left" for g in gates) else 0),
+                x0 + width + (PAD_REACH if any(g[1] == "right" for g in gates) else 0))
 
     def gate_contact(self, net, xc, yc, down):
         self.square("licon", xc, yc, CUT)
@@ -161,14 +161,13 @@ class Core:
     # a row of devices: specs are (w, l, nets, gates, kind, lvt); returns the next free x
     def row(self, x, specs, down):
         for w, l, nets, gates, kind, lvt in specs:
-            left_pad = any(g[1] == "left" for g in gates)
-            x0 = x + (PAD_OFF + 130 if left_pad else 0)
+            x0 = x + (PAD_REACH if any(g[1] == "left" for g in gates) else 0)
             _, right = self.device(x0, w, l, nets, gates, kind, lvt, down)
             x = right + DEVICE_GAP
         return x - DEVICE_GAP
 
     # tap strip along x, contacted every 680 nm, with a first-metal rail over it
-    def tap_rail(self, x0, x1, yc, kind, net):
+    def tap_rail(self, x0, x1, yc, kind):
         self.box("tap", x0, yc - 205, x1, yc + 205)
         self.box("nsdm" if kind == "n" else "psdm", x0 - 125, yc - 330, x1 + 125, yc + 330)
         n = (x1 - x0 - 240 - CUT) // 680 + 1
@@ -296,13 +295,13 @@ def draw():
     ptop = max(b[3] for b in core.pdiffs)
     rail_y = ptop + 1000
     core.box("nwell", px0, P_BOTTOM - 1000, px1, rail_y + 800)
-    core.tap_rail(px0 + 500, px1 - 500, rail_y, "n", "AVDD")
+    core.tap_rail(px0 + 500, px1 - 500, rail_y, "n")
     for xc, top in core.rail_p:
         core.box("met1", xc - M1W // 2, top - 10, xc + M1W // 2, rail_y)
 
     # substrate tap and VSS rail under the drivers' NMOS
     vss_y = N_TOP - 420 - 1000
-    lo, hi = core.tap_rail(xn0 - 500, xn1 + 500, vss_y, "p", "VSS")
+    lo, hi = core.tap_rail(xn0 - 500, xn1 + 500, vss_y, "p")
     for xc, bot in core.rail_n:
         core.box("met1", xc - M1W // 2, vss_y, xc + M1W // 2, bot + 10)
     core.label("met1", "VSS", lo, vss_y - 145, hi, vss_y + 145)
