@@ -14,3 +14,5 @@ short lvt cascode (66 mV/V at L = 0.35) moved the main drains apart by 32 mV. Ca
 of L = 1 (22 mV/V) with mains of W/L = 4 at L = 7 bring this to 0.05 to 0.2% at tt and
 up to 0.4% at ff_hot, 100 nA. Longer cascodes raise the lvt threshold and push the mains
 into triode at low current, which was worse.
+
+When the core was drawn, the copy at 10 uA and at ff_hot, 100 nA still missed the budget's mirror and switch terms, and the cascodes became W 150, L 2 at the same ratio, which halves their DIBL (notes "Core copy at 10 uA", first to third attempt).
