@@ -17,13 +17,11 @@ xsbc B DEMB SC AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xsac A DEMN SC AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbd B DEMN SD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Self-cascodes on the mirror gate, W/L 37x the mains. The mains sit in triode under them,
-* so the copy follows the cascodes' DIBL as OUT and G part; L = 2 halves that against L = 1
-* (doc/notes, core copy attempts).
-xcd1 G G SD AVDD sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=43.5 as=43.5 pd=300.58 ps=300.58
-xcd2 G G SD AVDD sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=43.5 as=43.5 pd=300.58 ps=300.58
-xcc1 OUT G SC AVDD sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=43.5 as=43.5 pd=300.58 ps=300.58
-xcc2 OUT G SC AVDD sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=43.5 as=43.5 pd=300.58 ps=300.58
+* self-cascodes on the mirror gate, W/L 37x the mains so the mains stay saturated
+xcd1 G G SD AVDD sky130_fd_pr__pfet_01v8_lvt w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xcd2 G G SD AVDD sky130_fd_pr__pfet_01v8_lvt w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xcc1 OUT G SC AVDD sky130_fd_pr__pfet_01v8_lvt w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xcc2 OUT G SC AVDD sky130_fd_pr__pfet_01v8_lvt w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
 
 * steering pair with half-size dummies, lvt for drive at 0.85 V
 xss OUT MODN SUM AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

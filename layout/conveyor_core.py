@@ -250,11 +250,11 @@ def draw():
     # the dummies' gates are contacted under themselves, apart from G's bar
     mirror_gates = [("AVDD", "under_d0")] + [("G", "under")] * 8 + [("AVDD", "under_d1")]
     x = core.row(x, [sd_p(mirror_nets, mirror_gates, 7000, 7000, True)], down=True) + GROUP_GAP
-    # self-cascodes: W 150 L 2 each, two of them a side, as 24 fingers of W 12.5
-    cd = ["SD" if i % 2 == 0 else "G" for i in range(25)]
-    cc = ["SC" if i % 2 == 0 else "OUT" for i in range(25)]
-    x = core.row(x, [sd_p(cd, [("G", "under")] * 24, 12500, 2000, True)], down=True) + GROUP_GAP
-    x = core.row(x, [sd_p(cc, [("G", "under")] * 24, 12500, 2000, True)], down=True) + GROUP_GAP
+    # self-cascodes: W 75 L 1 each, two of them a side, as twelve fingers of W 12.5
+    cd = ["SD" if i % 2 == 0 else "G" for i in range(13)]
+    cc = ["SC" if i % 2 == 0 else "OUT" for i in range(13)]
+    x = core.row(x, [sd_p(cd, [("G", "under")] * 12, 12500, 1000, True)], down=True) + GROUP_GAP
+    x = core.row(x, [sd_p(cc, [("G", "under")] * 12, 12500, 1000, True)], down=True) + GROUP_GAP
     # DEM crossbar, W 1 L 0.15 standard Vt, as two two-gate strips
     x = core.row(x, [
         sd_p(["A", "SD", "B"], [("DEMB", "left"), ("DEMN", "right")], 1000, 150),

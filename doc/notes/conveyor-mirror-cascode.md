@@ -15,4 +15,4 @@ of L = 1 (22 mV/V) with mains of W/L = 4 at L = 7 bring this to 0.05 to 0.2% at 
 up to 0.4% at ff_hot, 100 nA. Longer cascodes raise the lvt threshold and push the mains
 into triode at low current, which was worse.
 
-When the core was drawn, the copy at 10 uA and at ff_hot, 100 nA still missed the budget's mirror and switch terms, and the cascodes became W 150, L 2 at the same ratio, which halves their DIBL (notes "Core copy at 10 uA", first to third attempt).
+When the core was drawn, the copy at 10 uA and at ff_hot, 100 nA still missed the budget's mirror and switch terms. Longer cascodes meet the 100 nA term but load G with more gate than the 100 nA wake allows (notes "Core copy", first to third attempt), so the L = 1 cascodes stay.
