@@ -36,7 +36,7 @@ run shows the case so far.
        serve; gate node kept small. At M = 1, where the window is the whole frame, once a
        frame.
      - wake_time at 100 nA; error_m4_1u_mismatch and error_m32_10u_mismatch; blk_core prints the
-       copy's missing charge after hand-over (qmiss_pc).
+       copy's missing charge after hand-over (qmiss_pc); the model takes each DEM phase's copy from blk_core runs at the corner.
    * - R3
      - During blanking with the 100 Ohm tie closed, OTA2 rails on its offset and Mf starts far
        from the sensor current when the tie opens.
@@ -59,29 +59,34 @@ run shows the case so far.
      - blocks
      - PD sets the controller's power-down state asynchronously and releases it through two
        flops.
-     - wake bench (the third frame is cut by PD and must not give READY, aborted_ready). The
-       controller's own bench cases are not written yet.
+     - wake bench (the third frame is cut by PD and must not give READY, aborted_ready); the
+       logic bench cuts frames with PD pulses of many lengths and phases, between edges and just
+       before and after a frame's last edge (logic_bench).
    * - R6
      - The reset level of VOUT and the comparator's trip point differ by the offsets of OTA1 and
        the comparator, which moves the count by 57 LSB/V and was summed linearly.
      - costs margin
      - Reset level half an LSB above the trip point, random terms added as a root sum of squares.
-     - mismatch rows; blk_comparator and blk_integrator print the offsets.
+     - mismatch rows; blk_comparator and blk_integrator print the offsets; the model takes the
+       reset level from them and its sigma from the budget (model_range).
    * - R7
      - D changes a few ns after the rising edge on which it was also sampled, so a late sample
        adds one LSB or goes metastable.
      - costs margin
      - The controller samples D on the falling edge.
-     - convert and wake on the whole channel. The controller's own bench and the flow's timing
-       are not built yet.
+     - convert and wake on the whole channel; the logic bench moves D a few ns after every
+       rising edge (logic_bench); the flow times D as a half-period input (flow_setup,
+       flow_hold).
    * - R8
      - M taken straight from the pins can read 1 or 32 on a change, the host cannot tell which M
        made N, and READY on a changed N stops for a steady input.
      - minor
      - M through two flops, latched at the reset clock and returned on RANGE; READY for one clock
        after every frame.
-     - convert and wake check RANGE against the M that the bench set. The controller's own bench
-       cases are not written yet.
+     - convert and wake check RANGE against the M that the bench set; the logic bench changes M
+       around its latch edge, with the bits apart by fractions of a nanosecond, and checks that
+       the frame ran at the M that RANGE names (logic_bench). It found that the synchroniser's
+       bits could settle on a third M, so M is now taken only once two samples agree.
    * - R9
      - A standard pfet_01v8 needs 1.35 V of Vsg for 10 uA at ss and 0 C, which does not fit 1.7 V.
      - blocks
@@ -208,7 +213,8 @@ runs, R15 to R21 from that reading.
      - Noise estimated from .noise in noise_conveyor and carried to the model. The loop at
        100 nA is not narrowed.
      - noise_conveyor prints the estimate (about 2.2% at 100 nA, 1 sigma), which is over
-       the budget and stands in signoff/pending.
+       the budget; the model adds it at 3 sigma and model_range stands in signoff/pending after
+       three recorded attempts (design notes "Model noise").
    * - R19
      - With auto-zero as the power-down state, the storage capacitor sits on an unbiased
        node, leaks to a rail in a long power-down, and takes the gate's level in a short PD

@@ -80,19 +80,25 @@ module controller #(
         else if (handover_next) az_n <= 1'b1;
     end
 
-    // range pins
-    logic [2:0] m_meta, m_sync;
+    // Range pins. Each synchroniser bit settles on its own, so a change caught at an edge can
+    // give a word that is neither the old M nor the new one for one clock; M is taken only
+    // once two samples agree.
+    logic [2:0] m_meta, m_sync, m_stable;
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            m_meta <= 3'd0;
-            m_sync <= 3'd0;
+            m_meta   <= 3'd0;
+            m_sync   <= 3'd0;
+            m_stable <= 3'd0;
         end else begin
             m_meta <= m_sel;
             m_sync <= m_meta;
+            if (m_meta == m_sync) m_stable <= m_sync;
         end
     end
 
-    // Mf's park level for the range on the pins, one bit for M = 2 and 4, 8 and 16, and 32
+    // Mf's park level for the range on the pins, one bit for M = 2 and 4, 8 and 16, and 32.
+    // It follows the synchroniser without the agreement, because OTA2's zero after RESET_N
+    // needs that clock, and a mixed word while M changes only moves the park for one clock.
     always_comb begin
         if (sleep)
             park = 3'b000;
@@ -173,7 +179,7 @@ module controller #(
                     if (wake_edge == LAST_BLANK_EDGE) begin
                         state    <= RESET;
                         weak_tie <= 1'b0;
-                        m_frame  <= (m_sync > 3'd5) ? 3'd5 : m_sync;
+                        m_frame  <= (m_stable > 3'd5) ? 3'd5 : m_stable;
                     end
                 end
 
@@ -193,7 +199,7 @@ module controller #(
                         int_reset_n <= 1'b0;
                         mod         <= 1'b0;
                         ready       <= 1'b1;
-                        m_frame     <= (m_sync > 3'd5) ? 3'd5 : m_sync;
+                        m_frame     <= (m_stable > 3'd5) ? 3'd5 : m_stable;
                     end else begin
                         clock_index <= next_index;
                         mod         <= next_window;
@@ -236,12 +242,16 @@ module controller #(
 
     // Every register starts in power-down for simulation. d_cosim solves the analog operating
     // point with the outputs as they stand before the first event, so they must match it.
+    // Synthesis and the reset test leave the preset out (NO_POWER_UP_PRESET), so that only
+    // the resets set the state.
+`ifndef NO_POWER_UP_PRESET
     initial begin
         wake_sync   = 2'b00;
         wake_edge   = 4'd2;
         az_n        = 1'b0;
         m_meta      = 3'd0;
         m_sync      = 3'd0;
+        m_stable    = 3'd0;
         d_fall      = 1'b0;
         state       = OFF;
         clock_index = 8'd0;
@@ -259,5 +269,6 @@ module controller #(
         n           = 9'd0;
         range_code  = 3'd0;
     end
+`endif
 
 endmodule

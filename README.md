@@ -120,11 +120,20 @@ The open items, each with its reason, are in signoff/pending: the 10 uA charge a
 
 ## Using it
 
-`make` builds the controller's co-simulation library and runs one conversion at the typical corner (10 uA by default, `make IIN=1u` for another current, with M from the range rule); the line it prints holds `n_code`, the N of the first frame. `make check` is what CI runs: it builds everything, runs the measurement tests (pytest), prints the open items of signoff/pending and then runs `signoff run` on each configuration in signoff/.
+`make` builds the controller's co-simulation library and the drawn core, and runs one conversion at the typical corner (10 uA by default, `make IIN=1u` for another current, with M from the range rule); the line it prints holds `n_code`, the N of the first frame. `make check` is what CI runs: it builds everything, runs the pytest tests, prints the open items of signoff/pending and then runs `signoff run` on each configuration in signoff/.
 
-The project needs the `signoff` command (installed on the project's machines under /opt/signoff). signoff runs the benches at the specification's corners and with fixed-seed mismatch, holds each figure to its limit, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is the state of this project until every row is met. Besides signoff, a run needs ngspice 45 with d_cosim, Verilator, Python 3 with pytest, and the sky130A kit under $PDK_ROOT. `.ci/run` checks for them and installs the Python packages.
+The project needs the `signoff` command (installed on the project's machines under /opt/signoff). signoff runs the benches at the specification's corners and with fixed-seed mismatch, holds each figure to its limit, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is the state of this project until every row is met. Besides signoff, a run needs ngspice 45 with d_cosim and KLU, Verilator, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, KLayout, Magic and Netgen, Python 3 with numpy, scipy, pytest and the klayout module, and the sky130A kit under $PDK_ROOT. `.ci/run` checks for the tools and installs the Python packages.
 
-The whole signoff run took 25 min 47 s and 182 CPU-minutes on 8 cores, against 13 min 49 s and 95 CPU-minutes for the run of commit d17bafe, before OTA2 was auto-zeroed. Summing each run's wall time from its files, the 44 convert runs took about 117 minutes and the 12 wake runs about 65, and the block and loop benches about one minute together. A clean-clone CI run of commit dbc1cec (`.ci/run` with an empty HOME) took 25 min 40 s, of which `make check` took 1533 s, against 14 min 20 s for commit 781892a, so the auto-zeroed wake and its rows lengthen CI by about 11 minutes and keep it under the 30 minutes that CI aims at.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the conveyor core into build/layout/conveyor_core.gds |
+| `make plots` | renders doc/conveyor_core_layout.png from that GDS |
+| `make logic` | the controller's self-checking bench and reset test in Icarus (tb/), as the logic bench runs them |
+| `make flow` | the controller through the kit's OpenROAD flow for sky130hd (flow/), as the flow bench runs it |
+| `make model-sweep CORNER=tt` | one model run at the corner, then every M at every point of a fine current grid into build/model/linearity_CORNER.csv |
+| `make datasheet-plots` | doc/error_vs_current.png and doc/wake_waveform.png, after `make check` (needs matplotlib) |
 
 ## Layout of the repository
 
@@ -132,7 +141,11 @@ The whole signoff run took 25 min 47 s and 182 CPU-minutes on 8 cores, against 1
 |---|---|
 | ip/ | one subcircuit a file, channel.sp, lagless_amp_adc.sp |
 | rtl/ | the controller and its d_cosim wrapper |
+| tb/ | the controller's self-checking bench around a charge-balance model of the channel, its reset test, and logic.py, the logic bench's command |
+| flow/ | the ORFS configuration, constraints and flow.py, the flow bench's command |
 | benches/ | the ngspice decks, the shared sensor fixture and whole-macro bench (macro_bench.sp), block benches in benches/blocks/, measure.py, which turns what the convert and wake decks print into figures, and noise.py, which weights the `.noise` spectrum by what a frame counts |
-| signoff/ | the configuration, the locked limits copy, and pending (the open items) |
-| tests/ | pytest for the measurement code; tests/cases/ holds our own inputs, tests/faults/ the planted faults |
-| doc/ | design_review.rst, notes/ (each design failure met, with cause and fix, the noise estimate and the crossing runs) |
+| model/ | the model of a frame's conversion (conversion.py), the model bench's command (bench.py) with its leakage deck, and the long sweep (sweep.py) |
+| layout/ | the klayout.db script that draws the conveyor core, and the renderer of its picture |
+| signoff/ | the configurations, the locked limits copy, and pending (the open items) |
+| tests/ | pytest for the measurement code and the model; tests/cases/ holds our own inputs, tests/faults/ the planted faults |
+| doc/ | datasheet.rst, design_review.rst, notes/ (each design failure met, with cause and fix, the noise estimate, the crossing runs and the recorded attempts), plots/ (the datasheet's plot scripts and plot deck) and the committed PNGs |
