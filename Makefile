@@ -50,21 +50,22 @@ model-sweep: build
 	signoff sim signoff/lagless_amp_adc.toml model --corner $(CORNER) --samples 0 --out $(MODEL_RUN)
 	$(PYTHON) model/sweep.py $(MODEL_RUN)/spec/model/$(CORNER)/parameters.json build/model/linearity_$(CORNER).csv
 
-# The datasheet's plots. The transistor points come from the last signoff run
-# (build/signoff/lagless_amp_adc), the model's curves from a tt model run, and the wake
-# waveform from a plot deck run as one more bench of a scratch copy of the configuration.
+# The datasheet's plots. The model's curves and the transistor points come from a signoff run
+# of the whole channel (SIGNOFF_RUN, the last `make check` by default), and the wake waveform
+# from a plot deck run as one more bench of a scratch copy of the configuration. PLOT_SOURCE
+# names the runs in the plots' titles.
+SIGNOFF_RUN ?= build/signoff/lagless_amp_adc
 PLOT_DIR := build/plots
+PLOT_SOURCE ?=
 datasheet-plots: build
-	test -f build/signoff/lagless_amp_adc/spec/values.csv || { echo "run make check first"; exit 1; }
-	test -f build/model/run_tt/spec/model/tt/parameters.json || $(MAKE) model-sweep CORNER=tt
-	$(PYTHON) doc/plots/error_vs_current.py build/model/run_tt/spec/model/tt/parameters.json \
-		build/signoff/lagless_amp_adc/spec/values.csv doc/error_vs_current.png
+	$(PYTHON) doc/plots/error_vs_current.py $(SIGNOFF_RUN)/spec/model/tt/parameters.json \
+		$(SIGNOFF_RUN)/spec/values.csv doc/error_vs_current.png $(if $(PLOT_SOURCE),--source "$(PLOT_SOURCE)")
 	rm -rf $(PLOT_DIR)/wake
 	mkdir -p $(PLOT_DIR)
 	cp signoff/lagless_amp_adc.toml $(PLOT_DIR)/plots.toml
 	printf '\n[[bench]]\nname = "wake_waveform"\ndeck = "doc/plots/wake_waveform.sp"\n' >> $(PLOT_DIR)/plots.toml
 	signoff sim $(PLOT_DIR)/plots.toml wake_waveform --corner tt --samples 0 --at iin=10u --at m=32 --out $(PLOT_DIR)/wake
-	$(PYTHON) doc/plots/wake_waveform.py $(PLOT_DIR)/wake doc/wake_waveform.png
+	$(PYTHON) doc/plots/wake_waveform.py $(PLOT_DIR)/wake doc/wake_waveform.png $(if $(PLOT_SOURCE),--source "$(PLOT_SOURCE)")
 
 check: build test
 	@echo "== open items (signoff/pending)"

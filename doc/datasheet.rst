@@ -1,0 +1,375 @@
+lagless-amp-adc
+===============
+
+Current-to-digital macro for one amperometric gas-sensor channel, SKY130
+------------------------------------------------------------------------
+
+lagless-amp-adc converts the current that an amperometric sensor draws from its working
+electrode (WE) into a count. A current conveyor holds WE at the bias VWE and copies the sensor
+current through a 1:1 PMOS mirror. For one clock in every M the copy goes to a first-order
+incremental sigma-delta converter, and for the other M - 1 clocks to a dump line, so a single
+350 nA reference balances up to 32 times its own value. Each frame of 256 clocks gives
+
+.. math::
+
+   N = \frac{256 \, I_{in}}{M \, I_{ref}}, \qquad I_{in} = \frac{M \, I_{ref} \, N}{256}
+
+with no trim, and neither the integrating capacitor nor the clock period enters the result. The
+macro converts 100 nA to 10 uA from 1.7 to 1.9 V between 0 and 70 C on a 500 kHz clock. It
+wakes from power-down in 16.7 us, and the first frame after a wake already meets its error
+limit, so the host can duty-cycle it.
+
+The technique follows H. Li, S. Boling and A. J. Mason, "Power Efficient Instrumentation with
+100 fA-Sensitivity and 164 dB-Dynamic Range for Wearable Chronoamperometric Gas Sensor Arrays"
+(IEEE ISCAS 2015, Sections II and III).
+
+Block diagram
+-------------
+
+::
+
+              AVDD                                               VCM
+               |                                                  |
+     VWE --[conveyor_amp]--GATE--.                  .---[ Cf 40 pF ]---.
+      |     OTA2 (auto-zeroed),  |                  |                  |
+      |     ties, park           |                  |                  |
+      +--strong tie (PD)--+  Mf (lvt NMOS)  SUM ----+--[ OTA1 ]--- VOUT --[ comparator ]--- D
+      +--weak tie (wake)--+      |           ^      |                                       |
+     WE ------------------+------'           |      |                                       |
+     (sensor)          lvt PMOS mirror 1:1 -[MOD]- SUM     [reference sink 350 nA] <--- D
+                       halves swapped (DEM)   '--> DUMP <--'                                |
+                                                                   [controller] -> N, RANGE, READY
+
+The conveyor core (Mf, the mirror and the steering pair) is drawn as a common-centroid layout,
+checked by DRC and LVS, and its extracted netlist is what every whole-channel run simulates.
+
+.. figure:: conveyor_core_layout.png
+   :width: 100%
+
+   Conveyor core, 254.6 by 34.9 um: mirror halves in ABBA with end dummies, self-cascodes,
+   DEM crossbar, steering pair between half-size dummies, drivers, and Mf in its deep n-well
+   at the left (`make plots`, from the GDS that `make layout` draws).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - AVDD, DVDD, VSS
+     - supply
+     - 1.7 to 1.9 V each, common ground. Either supply may sit up to 0.2 V above the other.
+   * - WE
+     - analog
+     - Working electrode. The sensor current flows out of this pin.
+   * - VWE
+     - analog in
+     - WE bias from the system, 0.5 V nominal, at most 5 Ohm of source resistance. It takes
+       the sensor current in power-down.
+   * - IREF
+     - analog in
+     - 350 nA into the pin from the system's reference, present whenever AVDD is.
+   * - CLK
+     - in
+     - 500 kHz, 50% duty.
+   * - PD
+     - in
+     - Power-down, active high, asynchronous. N and RANGE are kept.
+   * - RESET_N
+     - in
+     - Reset, active low, asynchronous. Forces power-down and clears N and RANGE.
+   * - M0 to M2
+     - in
+     - log2 of M, 0 to 5 (6 and 7 act as 5). Taken at each frame's reset clock.
+   * - N0 to N8
+     - out
+     - Count of the last completed frame, 0 to 256.
+   * - RANGE0 to RANGE2
+     - out
+     - log2 of the M that produced N.
+   * - READY
+     - out
+     - High for one clock after every completed frame.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - AVDD, DVDD
+     - 1.7 V
+     - 1.8 V
+     - 1.9 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - Sensor current out of WE
+     - 100 nA
+     -
+     - 10 uA
+   * - IREF
+     -
+     - 350 nA
+     -
+   * - VWE
+     -
+     - 0.5 V
+     -
+   * - CLK
+     -
+     - 500 kHz
+     -
+
+Every figure below was simulated with a Randles sensor of 100 Ohm in series with 100 kOhm
+parallel to 100 nF, fed by a current source, with 2 pF of pad capacitance on WE and VWE driven
+through 5 Ohm.
+
+Choosing M
+----------
+
+A frame's full scale is M times Iref, and one count is M·Iref/256. The host picks the smallest
+M for which the expected current stays below 0.9·M·Iref, so that N lands between about 115 and
+230 above 315 nA and the count's step stays under 1% of reading there. Below 315 nA M = 1 is the
+only range, and at 100 nA one count is 1.37% of reading. RANGE returns the M that each N was
+made with, so a change of the M pins never leaves the host guessing. The controller takes M
+only once two successive synchroniser samples agree, so a change of the pins is taken at the
+first reset clock that comes at least three clocks after it.
+
+Power-down and wake
+-------------------
+
+In power-down every bias and both current copies are off, and a strong tie holds WE at VWE, so
+the sensor current flows into the VWE line and the electrode never leaves its bias. The wake is
+OTA2's auto-zero. OTA2 starts with the tie still closed and zeroes itself against the WE and VWE
+that the tie holds, so that WE does not step when the conveyor takes over.
+
+Edges are rising CLK edges counted from PD falling, so edge k comes (k - 1)·2 to k·2 us after it.
+RESET_N goes through the same sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - When
+     - What happens
+   * - PD falls
+     - Biases start, OTA2's storage capacitor is released, and Mf is parked at a level set by
+       the M pins.
+   * - falling edge before edge 6
+     - The correction is held and OTA2's output joins Mf's gate.
+   * - edge 6
+     - Hand-over: the park lets go, the strong tie opens and a weak tie closes.
+   * - edge 8
+     - The weak tie opens. Reset clock of the first frame.
+   * - edge 9
+     - First integration clock, 16 to 18 us after PD falls.
+   * - 256 clocks later
+     - READY for one clock with N and RANGE of the frame, and the next frame's reset clock.
+
+Frames then follow back to back, 514 us each. A PD pulse of any length, even one shorter than a
+clock, aborts the frame in progress without READY, and N and RANGE keep the last completed
+frame.
+
+.. figure:: wake_waveform.png
+   :width: 100%
+
+   WE against VWE and the WE pin current through power-down, the wake and the first frame at
+   10 uA and M = 32, tt, from a plot deck (doc/plots/wake_waveform.sp) run on commit 5422bc4
+   by `make datasheet-plots`. Hand-over at 10.7 us, weak tie open at 14.7 us, first
+   integration clock at 16.7 us and READY at 528.7 us after PD falls.
+
+Results
+-------
+
+The figures come from the signoff run in the clean-clone CI run of commit 5422bc4, at the
+specification's corners: tt (1.8 V, 27 C), ss_cold (slow transistors, high passives, 1.7 V,
+0 C) and ff_hot (fast transistors, low passives, 1.9 V, 70 C), with ten fixed-seed mismatch
+samples at tt where stated. "Extracted core" is the whole channel with the conveyor core from
+its extracted layout and the other analog blocks as transistors from their netlists with
+estimated wire loads, the controller running as its RTL. "Model" is the Python model with its
+parameters from block runs at the same corner, "RTL" the controller in Icarus, "routed" the
+controller through the kit's OpenROAD flow for sky130hd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 10 12 18 16
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Conversion error, 100 nA to 10 uA, M by the range rule
+     - 3 %
+     - 1.46 %
+     - ff_hot, 100 nA
+     - extracted core
+   * - Conversion error, M = 32, 10 uA, tt
+     - 1.5 %
+     - 0.21 %
+     - tt
+     - extracted core
+   * - Conversion error, M = 32, 10 uA, every corner and mismatch
+     - 3 %
+     - 0.64 %
+     - ss_cold
+     - extracted core
+   * - Conversion error, M = 4, 1 uA, tt
+     - 1.5 %
+     - 0.50 %
+     - tt
+     - extracted core
+   * - Conversion error, M = 4, 1 uA, every corner and mismatch
+     - 3 %
+     - 0.52 %
+     - tt, sample 5
+     - extracted core
+   * - Conversion error, M = 1, 100 nA, every corner
+     - 3 %
+     - 1.46 %
+     - ff_hot
+     - extracted core
+   * - WE deviation from VWE through power-down, wake and modulation, 10 uA
+     - 5 mV
+     - 2.64 mV
+     - ff_hot
+     - extracted core
+   * - Wake time, PD falling to the first frame within its error limit
+     - 20 us
+     - 16.7 us
+     - every corner and current
+     - extracted core
+   * - AVDD current in power-down
+     - 100 nA
+     - 15.9 nA
+     - ff_hot
+     - extracted core
+   * - Active AVDD current less the sensor current and its copy, M = 32, 10 uA
+     - 12 uA
+     - 8.48 uA
+     - tt
+     - extracted core
+   * - Conveyor and integrator loop phase margin
+     - 45 deg
+     - 59.3 deg
+     - ff_hot, 10 uA
+     - schematic
+   * - Drift of the held auto-zero correction at WE while awake
+     - 1 mV/s
+     - 0.42 mV/s
+     - ff_hot
+     - schematic
+   * - Model against transistors, M = 32, 10 uA
+     - 1 %
+     - 0.50 %
+     - tt
+     - model
+   * - Model's worst error, every M, noise at 3 sigma
+     - 3 %
+     - 10.2 %
+     - ff_hot, 1.26 uA, M = 8
+     - model, not met
+   * - Controller bench failures, outputs unknown after reset
+     - 0
+     - 0
+     -
+     - RTL
+   * - Controller setup and hold slack, slow and fast, 5% derate
+     - 0 ns
+     - 26.4 and 0.145 ns
+     -
+     - routed
+   * - Controller routing violations
+     - 0
+     - 0
+     -
+     - routed
+
+The error of a frame is the larger of two, against the mean WE pin current and against the
+sensor's own current (the pin current less what charges the double layer), so a charge left on
+the electrode by the wake shows in it. Noise is not in the transient figures (see below). The
+controller takes 3209 um² of sky130hd cells (237 cells, 58 flip-flops) in its own routed
+run, and the conveyor core 6134 um².
+
+Conversion error against current
+--------------------------------
+
+.. figure:: error_vs_current.png
+   :width: 100%
+
+   Conversion error of the model for every M over its range, with its worst case without noise
+   and with the noise estimate at 3 sigma, and the transistor frames at tt, all from the
+   signoff run in the clean-clone CI of commit 5422bc4
+   (`make datasheet-plots SIGNOFF_RUN=<that run's build/signoff/lagless_amp_adc>`).
+
+What a host should know
+-----------------------
+
+**The first frame after a wake** starts 16.7 us after PD falls and meets the error limits
+above, so it can be used. The wake leaves some charge on the double layer: 2.9 to 3.1 pC at
+10 uA (M = 32), which the windows of the first frame count about 5.8 times against a frame of
+5120 pC, so about 0.35% of reading, and under 1 pC at 1 uA and 0.2 pC at 100 nA. The second
+frame no longer carries it. The electrode stays within 2.7 mV of its bias through power-down,
+the wake and modulation.
+
+**While awake**, OTA2's held correction drifts by 0.42 mV/s at WE at ff_hot and 70 C, the only
+corner where the drift was simulated. The nulling pair's range keeps WE within about 2.5 mV of
+VWE however long the channel stays awake, and every wake zeroes the correction again. Note that
+an offset of WE also draws current through the sensor's own resistance, 10 nA per mV in the
+Randles cell of the benches (100 kOhm), so at the drift above a 100 nA reading moves by about
+4% a second. A host that reads low currents hot should therefore pulse PD between readings,
+which costs the frame in progress and the 16.7 us wake.
+
+**Noise is an estimate.** ngspice has no periodic noise analysis and its devices are silent in
+a transient run, so the conveyor's noise in a frame comes from `.noise` across the double layer,
+weighted by what the frame's windows count. At 1 sigma it is 1.9 to 2.3% of a 100 nA frame at
+M = 1 and 1.1 to 1.2% of a 10 uA frame at M = 32 over the three corners, and it peaks at 3.0
+to 3.1% at the bottom of the M = 8 range (1.26 uA), where each 2 us window samples the noise
+on its own. The error budget allowed 0.3%. A host that needs
+less should average frames, and the figures above do not include it.
+
+**Open rows.** These stand in signoff/pending with their best figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Row
+     - Limit
+     - Best figure
+   * - Model's worst error, every M, noise at 3 sigma
+     - 3 %
+     - 10.06 to 10.18% over the corners (2.48 to 2.93% without noise); out of reach after
+       three recorded attempts
+   * - Double layer's charge at the first integration clock, 10 uA, M = 32
+     - 2.5 pC
+     - 2.94 to 3.13 pC; out of reach after three recorded attempts
+   * - Copy of the drawn core, 10 uA, M = 32
+     - ±0.1 %
+     - -0.234 % (ss_cold) to +0.306 % (ff_hot); out of reach after three recorded attempts
+   * - Copy of the drawn core over a frame, 100 nA, M = 1
+     - ±0.3 %
+     - +0.415 % (ff_hot); out of reach after the same attempts
+   * - Conveyor noise against the error budget
+     - 0.3 %
+     - 1.9 to 2.3 % at 100 nA, 1 sigma (estimate)
+   * - OTA2's zero time at slow transistors, 0 C, 1.7 V and low passives, outside the corners
+     - 9 us
+     - 9.47 us, with 8.0 uV left at WE against 20 uV
+   * - Whole-channel wake runs with OTA2's offset forced, design review R1 and C2
+     - run
+     - not run yet
+   * - A 100 nA reading while awake, through the held correction's drift (no row holds it)
+     - none
+     - about 4% a second at ff_hot, in the benches' Randles cell

@@ -70,53 +70,63 @@ RESET_N goes through the same sequence, so the convert bench, which starts from 
 
 ## Results
 
-The table comes from the signoff run of commit 35f4894 on this machine (`signoff run signoff/lagless_amp_adc.toml`, 25 min 47 s on 8 cores, 182 CPU-minutes). Every figure is from the schematic: all six analog blocks as sky130 transistors from their SPICE netlists with estimated wire loads, the controller running as its RTL through d_cosim, and no layout extracted yet. Mismatch rows take ten fixed-seed samples at tt. The conversion error of a frame is the larger of two, against the mean WE pin current and against the sensor's own current (the pin current less what charges the sensor's double layer), so a charge left on the electrode by the wake shows in it.
+The tables come from the signoff runs in the clean-clone CI run of commit 5422bc4 on this machine (`.ci/run` with an empty HOME, 28 min 25 s in all and 196 CPU-minutes on 8 cores, of which `make check` took 1703 s). The Source column says what each figure was simulated on. "Extracted core" means the whole channel with the conveyor core from its extracted layout (Magic, capacitance only) and the other five analog blocks as sky130 transistors from their SPICE netlists with estimated wire loads, the controller running as its RTL through d_cosim. signoff's own table prints "on the schematic" for these rows, because the other blocks are not drawn. "Schematic" means a block bench on the SPICE netlists, "model" the Python model with its parameters from block runs at the same corner, "RTL" the controller in Icarus, and "routed" the controller after the kit's OpenROAD flow. Mismatch rows take ten fixed-seed samples at tt. The conversion error of a frame is the larger of two, against the mean WE pin current and against the sensor's own current (the pin current less what charges the sensor's double layer), so a charge left on the electrode by the wake shows in it.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Main function at tt, 100 nA to 10 uA | 3 % | 1.46 % | tt, 100 nA | met |
-| Main function at every corner, 100 nA to 10 uA | 3 % | 1.46 % | ss_cold, 100 nA | met |
-| Conversion error, M = 32, 10 uA, tt | 1.5 % | 0.21 % | tt | met |
-| Conversion error, M = 32, 10 uA, every corner | 3 % | 0.64 % | ss_cold | met |
-| Conversion error, M = 32, 10 uA, mismatch | 3 % | 0.65 % | tt, sample 7 | met |
-| Conversion error, M = 4, 1 uA, tt | 1.5 % | 0.48 % | tt | met |
-| Conversion error, M = 4, 1 uA, every corner | 3 % | 0.48 % | tt | met |
-| Conversion error, M = 4, 1 uA, mismatch | 3 % | 1.00 % | tt, sample 7 | met |
-| Conversion error, M = 1, 100 nA, every corner | 3 % | 1.46 % | ss_cold | met |
-| WE deviation through power-down, wake and modulation, 10 uA | 5 mV | 2.61 mV | ff_hot | met |
-| Wake time to the first frame within its error bar, 100 nA, 1 uA, 10 uA | 20 us | 16.7 us | every corner and current | met |
-| AVDD current in power-down | 100 nA | 15.9 nA | ff_hot | met |
-| Active AVDD current less the sensor current and its copy, M = 32, 10 uA | 12 uA | 8.48 uA | tt | met |
-| Conveyor loop phase margin, 100 nA and 10 uA | 45 deg | 59.6 deg | ff_hot, 10 uA | met |
-| Integrator loop phase margin | 45 deg | 60.7 deg | ff_hot | met |
-| Model against transistors, model's range | 1 %, 3 % | | | no model yet |
-| Controller bench, reset test, setup and hold slack, routing | 0 | | | not built yet |
-| Stretch: conversion error at M = 32, 10 uA, every corner | 1.5 % | 0.64 % | ss_cold | met |
-| Stretch: wake time | 5 us | 16.7 us | every corner | missed |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Main function at tt, 100 nA to 10 uA | 3 % | 1.45 % | tt, 100 nA | extracted core | met |
+| Main function at every corner, 100 nA to 10 uA | 3 % | 1.46 % | ff_hot, 100 nA | extracted core | met |
+| Conversion error, M = 32, 10 uA, tt | 1.5 % | 0.21 % | tt | extracted core | met |
+| Conversion error, M = 32, 10 uA, every corner | 3 % | 0.64 % | ss_cold | extracted core | met |
+| Conversion error, M = 32, 10 uA, mismatch | 3 % | 0.64 % | tt, sample 8 | extracted core | met |
+| Conversion error, M = 4, 1 uA, tt | 1.5 % | 0.50 % | tt | extracted core | met |
+| Conversion error, M = 4, 1 uA, every corner | 3 % | 0.50 % | tt | extracted core | met |
+| Conversion error, M = 4, 1 uA, mismatch | 3 % | 0.52 % | tt, sample 5 | extracted core | met |
+| Conversion error, M = 1, 100 nA, every corner | 3 % | 1.46 % | ff_hot | extracted core | met |
+| WE deviation through power-down, wake and modulation, 10 uA | 5 mV | 2.64 mV | ff_hot | extracted core | met |
+| Wake time to the first frame within its error bar, 100 nA, 1 uA, 10 uA | 20 us | 16.7 us | every corner and current | extracted core | met |
+| AVDD current in power-down | 100 nA | 15.9 nA | ff_hot | extracted core | met |
+| Active AVDD current less the sensor current and its copy, M = 32, 10 uA | 12 uA | 8.48 uA | tt | extracted core | met |
+| Conveyor loop phase margin, 100 nA and 10 uA | 45 deg | 59.3 deg | ff_hot, 10 uA | schematic | met |
+| Integrator loop phase margin | 45 deg | 60.7 deg | ff_hot | schematic | met |
+| Model against transistors, M = 32, 10 uA | 1 % | 0.50 % | tt | model and extracted core | met |
+| Model's worst error, 100 nA to 10 uA, every M, noise at 3 sigma | 3 % | 10.2 % | ff_hot, 1.26 uA, M = 8 | model | missed, out of reach |
+| Controller bench failures | 0 | 0 | | RTL | met |
+| Controller outputs unknown after reset | 0 | 0 | | RTL | met |
+| Controller setup slack, slow and fast, 5% derate | 0 ns | 26.4 ns | | routed | met |
+| Controller hold slack, slow and fast, 5% derate | 0 ns | 0.145 ns | | routed | met |
+| Controller routing violations | 0 | 0 | | routed | met |
+| Stretch: conversion error at M = 32, 10 uA, every corner | 1.5 % | 0.64 % | ss_cold | extracted core | met |
+| Stretch: wake time | 5 us | 16.7 us | every corner | extracted core | missed |
 
-The project's own rows hold the wake's parts to the error budget:
+The model agrees with the transistors to 0.44 to 0.50% of reading at the three corners (it reads one count more than the frame). Its worst error without noise is 2.48 to 2.93%, at 100 nA and M = 1. With the conveyor's noise estimate at 3 sigma the worst error is 10.06 to 10.18%, at the bottom of the M = 8 range, and the row stands as out of reach after three recorded attempts (design notes "Model noise", first to third attempt).
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Offset left at WE after auto-zero, OTA2's offset forced to +2 and -2 mV | 20 uV | 2.18 uV | tt | met |
-| OTA2's output against the park voltage as the correction is held | 25 mV | 5.54 mV | ss_cold | met |
-| PD falling to a zero settled within 5 uV | 9 us | 8.95 us | ss_cold | met |
-| Drift of the held correction at WE over a second awake | 1 mV/s | 0.42 mV/s | ff_hot | met |
-| Wake time with the storage node preset to either rail, 100 nA | 20 us | 16.7 us | tt | met |
-| Wake time after a PD pulse shorter than a clock, 100 nA | 20 us | 16.7 us | tt | met |
-| Double layer's charge at the first integration clock, 10 uA, M = 32 | 2.5 pC | 3.01 pC | tt | missed, out of reach |
-| Double layer's charge at the first integration clock, 1 uA, M = 4 | 1 pC | 0.64 pC | tt | met |
-| Double layer's charge at the first integration clock, 100 nA, M = 1 | 0.25 pC | 0.17 pC | ff_hot | met |
+The project's own rows hold the blocks to the error budget:
 
-Signoff's own full table is build/signoff/lagless_amp_adc/spec/table.md after a run.
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Copy of the drawn core with its switches, 10 uA, M = 32 | ±0.1 % | +0.306 % | ff_hot (-0.234 % at ss_cold) | extracted | missed, out of reach |
+| Copy of the drawn core with its switches over a frame, 100 nA, M = 1 | ±0.3 % | +0.415 % | ff_hot | extracted | missed, out of reach |
+| Reference copy against IREF, SUM at VCM ±0.15 V | ±0.2 % | +0.013 % | ff_hot | schematic | met |
+| Offset left at WE after auto-zero, OTA2's offset forced to +2 and -2 mV | 20 uV | 3.05 uV | tt | schematic | met |
+| OTA2's output against the park voltage as the correction is held | 25 mV | 5.25 mV | ss_cold | schematic | met |
+| PD falling to a zero settled within 5 uV | 9 us | 8.56 us | ss_cold | schematic | met |
+| Drift of the held correction at WE over a second awake | 1 mV/s | 0.42 mV/s | ff_hot | schematic | met |
+| Wake time with the storage node preset to either rail, 100 nA | 20 us | 16.7 us | tt | extracted core | met |
+| Wake time after a PD pulse shorter than a clock, 100 nA | 20 us | 16.7 us | tt | extracted core | met |
+| Double layer's charge at the first integration clock, 10 uA, M = 32 | 2.5 pC | 3.13 pC | tt | extracted core | missed, out of reach |
+| Double layer's charge at the first integration clock, 1 uA, M = 4 | 1 pC | 0.77 pC | tt | extracted core | met |
+| Double layer's charge at the first integration clock, 100 nA, M = 1 | 0.25 pC | 0.17 pC | ff_hot | extracted core | met |
 
-The charge at 10 uA misses its budget of 2.5 pC by about 0.5 pC. In power-down the strong tie carries the whole sensor current into the VWE line, and the 10 ohm of tie and line leave about 2.7 pC on the double layer at the first integration clock whatever Mf's park does, so the row stands as out of reach after three recorded attempts (design notes "Hand-over charge at 10 uA", first to third attempt). The conversion rows are met with it, because the windows of a 10 uA frame count 3 pC about 5.8 times against 5120 pC (0.34%).
+The conveyor core's configuration (signoff/conveyor_core.toml) found no DRC violation and an LVS match (37 devices and 8 ports) in the same run. Its DRC ran without density and antenna rules, as signoff notes. Its copy rows miss at the corner extremes. The self-cascoded mains sit in triode, and the cascodes' DIBL turns the difference between the mirror gate and SUM into a copy error whose sign follows the corner. Every change that lowers it adds gate area on the mirror's gate line, and cascodes of twice the length cost the first frame after a 100 nA wake a count, so the rows stand as out of reach (design notes "Core copy", first to third attempt). The conversion rows above are met with the core as drawn.
 
-The conveyor's noise is an estimate, since ngspice has no periodic noise analysis and its devices are silent in a transient run. `.noise` across the double layer, weighted by what a frame counts (noise_conveyor, on commit d450300), gives 1.9 to 2.3% of a frame at 1 sigma at 100 nA and 1.1 to 1.2% at 10 uA over the three corners, against the 0.3% that the error budget allows. OTA2's input pair and its folding sinks set it. The transient rows above do not contain it.
+The charge at 10 uA misses its budget of 2.5 pC by about 0.6 pC. In power-down the strong tie carries the whole sensor current into the VWE line, and the 10 ohm of tie and line leave about 2.7 pC on the double layer at the first integration clock whatever Mf's park does, so the row stands as out of reach after three recorded attempts (design notes "Hand-over charge at 10 uA", first to third attempt). The conversion rows are met with it, because the windows of a 10 uA frame count 3 pC about 5.8 times against 5120 pC (0.35%).
+
+The conveyor's noise is an estimate, since ngspice has no periodic noise analysis and its devices are silent in a transient run. `.noise` across the double layer, weighted by what a frame counts, gives 1.94 to 2.31% of a frame at 1 sigma at 100 nA (M = 1) and 1.08 to 1.17% at 10 uA (M = 32) over the three corners (the model runs of the same CI run), against the 0.3% that the error budget allows. OTA2's input pair and its folding sinks set it. The transient rows above do not contain it, and the model carries it at 3 sigma.
 
 Outside CI, every block bench also ran once at the crossings that the specification's ranges allow (slow and fast transistors, hot, at 1.7 V, passives against transistors, and AVDD 0.2 V above and below DVDD), on commit d450300. No block stopped working, and every row held except OTA2's zero time at slow transistors, 0 C, 1.7 V and low passives, which reads 9.47 us against 9 us while the offset left at the earliest hold stays at 8.0 uV.
 
-The open items, each with its reason, are in signoff/pending: the 10 uA charge above, the model, the controller's bench and flow, the drawn core, the datasheet, the planted faults that wait for those parts, the noise estimate, the zero time at that crossing and the forced-offset runs of the design review on the whole channel.
+The open items, each with its reason, are in signoff/pending: the rows above that stand as out of reach, the noise estimate against its budget, the zero time at that crossing and the forced-offset runs of the design review on the whole channel. The datasheet (doc/datasheet.rst) gives the macro's figures for a user.
 
 ## Using it
 
