@@ -367,9 +367,6 @@ less should average frames, and the figures above do not include it.
    * - OTA2's zero time at slow transistors, 0 C, 1.7 V and low passives, outside the corners
      - 9 us
      - 9.47 us, with 8.0 uV left at WE against 20 uV
-   * - Whole-channel wake runs with OTA2's offset forced, design review R1 and C2
-     - run
-     - not run yet
    * - A 100 nA reading while awake, through the held correction's drift (no row holds it)
      - none
      - about 4% a second at ff_hot, in the benches' Randles cell

@@ -26,8 +26,8 @@ run shows the case so far.
      - Strong tie of 10 Ohm or less (about 5 Ohm in simulation), OTA2 with at least 80 dB,
        hand-over step budget of 0.15 mV.
      - wake bench at 10 uA (we_deviation, wake_time); convert measures the first frame after
-       the controller's own hand-over. The run with OTA2's offset forced to 0.2 mV is not run
-       yet.
+       the controller's own hand-over; the whole-channel wake with OTA2's offset forced to +0.2
+       and -0.2 mV ran at tt outside CI (design note "Wake runs with OTA2's offset forced").
    * - R2
      - A mirror sized for matching by area alone has tens of pF on its gate, which 100 nA cannot
        charge in time after wake, so the first frame at 100 nA reads about 6% low.
@@ -126,7 +126,8 @@ run shows the case so far.
      - err_pct is now the larger of the errors against the pin current and against the sensor's
        own current (R13), and OTA2 is auto-zeroed.
      - every convert and wake row. blk_ota2 forces +2 and -2 mV on the conveyor alone; the
-       whole-channel wake runs at 100 nA with forced offsets are not run yet (signoff/pending).
+       whole-channel wake runs at 100 nA with +2 and -2 mV forced ran at tt outside CI (design
+       note "Wake runs with OTA2's offset forced").
    * - C3
      - With PD held low while the supplies rise, nothing resets the controller, so it can start
        mid-frame with both ties open.

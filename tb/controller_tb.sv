@@ -16,16 +16,7 @@ module controller_tb;
     logic [2:0] m_sel = 3'd0;
     logic       d = 1'b0;
 
-    logic       zero_n, bias_hold, az_n, tie_n, weak_tie, run, int_reset_n;
-    logic       mod, dem, cmp_en, ready;
-    logic [2:0] park, range_code;
-    logic [8:0] n;
-
-    controller dut (
-        .clk, .reset_n, .pd, .m_sel, .d,
-        .zero_n, .park, .bias_hold, .az_n, .tie_n, .weak_tie, .run, .int_reset_n,
-        .mod, .dem, .cmp_en, .n, .range_code, .ready
-    );
+`include "controller_dut.svh"
 
     int failures = 0;
     int frames_checked = 0;

@@ -26,7 +26,7 @@ def run_one(work, name, defines, sources, figure):
     compile_log = work / f"{name}.compile.log"
     run_log = work / f"{name}.log"
 
-    command = ["iverilog", "-g2012", "-o", str(image)]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image)]
     command += [f"-D{define}" for define in defines]
     command += [str(ROOT / source) for source in sources]
     with open(compile_log, "w") as log:

@@ -99,7 +99,7 @@ The tables come from the signoff runs in the clean-clone CI run of commit 5422bc
 | Stretch: conversion error at M = 32, 10 uA, every corner | 1.5 % | 0.64 % | ss_cold | extracted core | met |
 | Stretch: wake time | 5 us | 16.7 us | every corner | extracted core | missed |
 
-The model agrees with the transistors to 0.44 to 0.50% of reading at the three corners (it reads one count more than the frame). Its worst error without noise is 2.48 to 2.93%, at 100 nA and M = 1. With the conveyor's noise estimate at 3 sigma the worst error is 10.06 to 10.18%, at the bottom of the M = 8 range, and the row stands as out of reach after three recorded attempts (design notes "Model noise", first to third attempt).
+The model agrees with the transistors to 0.44 to 0.50% of reading at the three corners (it reads one count more than the frame). Its worst error without noise is 2.48 to 2.93%, at 100 nA and M = 1. With the conveyor's noise estimate at 3 sigma the worst error is 10.06 to 10.18%, at the bottom of the M = 8 range, and the row stands as out of reach after three recorded attempts (design notes "Model noise", first to third attempt). The model's full linearity, every M on 100 points a decade at each corner from the same run's parameters, is recorded in the design note "Model: full linearity over every range", with its one noiseless miss (3.03% at ss_cold, M = 1, between the bench's grid points).
 
 The project's own rows hold the blocks to the error budget:
 
@@ -126,7 +126,7 @@ The conveyor's noise is an estimate, since ngspice has no periodic noise analysi
 
 Outside CI, every block bench also ran once at the crossings that the specification's ranges allow (slow and fast transistors, hot, at 1.7 V, passives against transistors, and AVDD 0.2 V above and below DVDD), on commit d450300. No block stopped working, and every row held except OTA2's zero time at slow transistors, 0 C, 1.7 V and low passives, which reads 9.47 us against 9 us while the offset left at the earliest hold stays at 8.0 uV.
 
-The open items, each with its reason, are in signoff/pending: the rows above that stand as out of reach, the noise estimate against its budget, the zero time at that crossing and the forced-offset runs of the design review on the whole channel. The datasheet (doc/datasheet.rst) gives the macro's figures for a user.
+The open items, each with its reason, are in signoff/pending: the rows above that stand as out of reach, the noise estimate against its budget, the zero time at that crossing, and the drift of the held correction, which at ff_hot moves a 100 nA reading about 4% a second through the sensor's own resistance. The whole-channel wake runs with OTA2's offset forced, which the design review asked for, ran outside CI and are recorded in the design note "Wake runs with OTA2's offset forced". The datasheet (doc/datasheet.rst) gives the macro's figures for a user.
 
 ## Using it
 
