@@ -46,7 +46,7 @@ checked by DRC and LVS, and its extracted netlist is what every whole-channel ru
 .. figure:: conveyor_core_layout.png
    :width: 100%
 
-   Conveyor core, 254.6 by 34.9 um: mirror halves in ABBA with end dummies, self-cascodes,
+   Conveyor core, 175.6 by 34.9 um: mirror halves in ABBA with end dummies, self-cascodes,
    DEM crossbar, steering pair between half-size dummies, drivers, and Mf in its deep n-well
    at the left (`make plots`, from the GDS that `make layout` draws).
 
@@ -298,9 +298,9 @@ controller through the kit's OpenROAD flow for sky130hd.
 
 The error of a frame is the larger of two, against the mean WE pin current and against the
 sensor's own current (the pin current less what charges the double layer), so a charge left on
-the electrode by the wake shows in it. Noise is not in the transient figures (see below). The
-controller takes 3209 um² of sky130hd cells (237 cells, 58 flip-flops) in its own routed
-run, and the conveyor core 6134 um².
+the electrode by the wake shows in it. Noise is not in the transient figures (see below). In the
+same run the routed controller takes 3367 um² of sky130hd cells (394 instances with its
+taps, buffers and 61 sequential cells) on a die of 8276 um², and the conveyor core 6134 um².
 
 Conversion error against current
 --------------------------------
@@ -324,8 +324,8 @@ frame no longer carries it. The electrode stays within 2.7 mV of its bias throug
 the wake and modulation.
 
 **While awake**, OTA2's held correction drifts by 0.42 mV/s at WE at ff_hot and 70 C, the only
-corner where the drift was simulated. The nulling pair's range keeps WE within about 2.5 mV of
-VWE however long the channel stays awake, and every wake zeroes the correction again. Note that
+corner where the drift was simulated. The nulling pair's range is designed to keep WE within about 2.5 mV
+of VWE however long the channel stays awake, and every wake zeroes the correction again. Note that
 an offset of WE also draws current through the sensor's own resistance, 10 nA per mV in the
 Randles cell of the benches (100 kOhm), so at the drift above a 100 nA reading moves by about
 4% a second. A host that reads low currents hot should therefore pulse PD between readings,
