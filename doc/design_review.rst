@@ -238,3 +238,12 @@ runs, R15 to R21 from that reading.
      - costs margin
      - Shown at the crossing runs.
      - The crossings note, runs at tt_avdd_high and tt_avdd_low outside CI.
+   * - R22
+     - Found while the datasheet was written: the drift budget of the held correction (1 mV/s
+       at WE) counted only the current through the double layer. An offset of WE also drives
+       current through the sensor's own resistance, 10 nA per mV in the Randles cell, so at
+       the 0.42 mV/s measured at ff_hot a 100 nA reading moves about 4% a second awake.
+     - costs the host
+     - None in this design. The datasheet tells the host to pulse PD between readings at low
+       current, and the item stands in signoff/pending.
+     - ota2_drift (one second at ff_hot only); signoff/pending (drift_low_current).
