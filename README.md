@@ -70,7 +70,7 @@ RESET_N goes through the same sequence, so the convert bench, which starts from 
 
 ## Results
 
-The tables come from the signoff runs in the clean-clone CI run of commit 5422bc4 on this machine (`.ci/run` with an empty HOME, 28 min 25 s in all and 196 CPU-minutes on 8 cores, of which `make check` took 1703 s). The Source column says what each figure was simulated on. "Extracted core" means the whole channel with the conveyor core from its extracted layout (Magic, capacitance only) and the other five analog blocks as sky130 transistors from their SPICE netlists with estimated wire loads, the controller running as its RTL through d_cosim. signoff's own table prints "on the schematic" for these rows, because the other blocks are not drawn. "Schematic" means a block bench on the SPICE netlists, "model" the Python model with its parameters from block runs at the same corner, "RTL" the controller in Icarus, and "routed" the controller after the kit's OpenROAD flow. Mismatch rows take ten fixed-seed samples at tt. The conversion error of a frame is the larger of two, against the mean WE pin current and against the sensor's own current (the pin current less what charges the sensor's double layer), so a charge left on the electrode by the wake shows in it.
+The tables come from the signoff runs in the clean-clone CI run of commit 5422bc4 on this machine (`.ci/run` with an empty HOME, 28 min 25 s in all and 196 CPU-minutes on 8 cores, of which `make check` took 1703 s). A second clean-clone CI run, of commit b04abc2 with the machine otherwise idle, gave the same figures in 24 min 57 s (`make check` 1495 s, 174 CPU-minutes). The Source column says what each figure was simulated on. "Extracted core" means the whole channel with the conveyor core from its extracted layout (Magic, capacitance only) and the other five analog blocks as sky130 transistors from their SPICE netlists with estimated wire loads, the controller running as its RTL through d_cosim. signoff's own table prints "on the schematic" for these rows, because the other blocks are not drawn. "Schematic" means a block bench on the SPICE netlists, "model" the Python model with its parameters from block runs at the same corner, "RTL" the controller in Icarus, and "routed" the controller after the kit's OpenROAD flow. Mismatch rows take ten fixed-seed samples at tt. The conversion error of a frame is the larger of two, against the mean WE pin current and against the sensor's own current (the pin current less what charges the sensor's double layer), so a charge left on the electrode by the wake shows in it.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
