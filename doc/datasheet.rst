@@ -17,7 +17,8 @@ incremental sigma-delta converter, and for the other M - 1 clocks to a dump line
 with no trim, and neither the integrating capacitor nor the clock period enters the result. The
 macro converts 100 nA to 10 uA from 1.7 to 1.9 V between 0 and 70 C on a 500 kHz clock. It
 wakes from power-down in 16.7 us, and the first frame after a wake already meets its error
-limit, so the host can duty-cycle it.
+limit, so the host can duty-cycle it (signoff run in the clean-clone CI of commit 5422bc4, as
+every figure below unless it names another run).
 
 The technique follows H. Li, S. Boling and A. J. Mason, "Power Efficient Instrumentation with
 100 fA-Sensitivity and 164 dB-Dynamic Range for Wearable Chronoamperometric Gas Sensor Arrays"
@@ -316,7 +317,7 @@ Conversion error against current
 What a host should know
 -----------------------
 
-**The first frame after a wake** starts 16.7 us after PD falls and meets the error limits
+**The first frame after a wake** (same signoff run) starts 16.7 us after PD falls and meets the error limits
 above, so it can be used. The wake leaves some charge on the double layer: 2.9 to 3.1 pC at
 10 uA (M = 32), which the windows of the first frame count about 5.8 times against a frame of
 5120 pC, so about 0.35% of reading, and under 1 pC at 1 uA and 0.2 pC at 100 nA. The second
@@ -333,7 +334,7 @@ which costs the frame in progress and the 16.7 us wake.
 
 **Noise is an estimate.** ngspice has no periodic noise analysis and its devices are silent in
 a transient run, so the conveyor's noise in a frame comes from `.noise` across the double layer,
-weighted by what the frame's windows count. At 1 sigma it is 1.9 to 2.3% of a 100 nA frame at
+weighted by what the frame's windows count, here from the model bench of the same signoff run. At 1 sigma it is 1.9 to 2.3% of a 100 nA frame at
 M = 1 and 1.1 to 1.2% of a 10 uA frame at M = 32 over the three corners, and it peaks at 3.0
 to 3.1% at the bottom of the M = 8 range (1.26 uA), where each 2 us window samples the noise
 on its own. The error budget allowed 0.3%. A host that needs

@@ -4,7 +4,7 @@ lagless-amp-adc is a current-to-digital macro for one amperometric gas-sensor ch
 
     N = 256 * Iin / (M * Iref)
 
-so that Iin = M * Iref * N / 256, with Iref = 350 nA from the system and M = 1, 2, 4, 8, 16 or 32 set on pins. Neither the integrating capacitor nor the clock period enters the result. The channel converts 100 nA to 10 uA and runs from 1.7 to 1.9 V between 0 and 70 C on a 500 kHz clock. It wakes from power-down in time for the host to duty-cycle it: the first integration clock comes 16.7 us after PD falls, and the first frame already meets its error bar.
+so that Iin = M * Iref * N / 256, with Iref = 350 nA from the system and M = 1, 2, 4, 8, 16 or 32 set on pins. Neither the integrating capacitor nor the clock period enters the result. The channel converts 100 nA to 10 uA and runs from 1.7 to 1.9 V between 0 and 70 C on a 500 kHz clock. It wakes from power-down in time for the host to duty-cycle it: the first integration clock comes 16.7 us after PD falls, and the first frame already meets its error bar (the clean-clone CI run of commit 5422bc4, Results below).
 
 The technique follows H. Li, S. Boling and A. J. Mason, "Power Efficient Instrumentation with 100 fA-Sensitivity and 164 dB-Dynamic Range for Wearable Chronoamperometric Gas Sensor Arrays" (IEEE ISCAS 2015, Sections II and III), and H. Li's dissertation "Compact, Low-Power Microelectronic Instrumentation for Wearable Electrochemical Sensor Arrays in Health Hazard Monitoring" (Michigan State University, 2016, Chapter 4).
 
