@@ -7,9 +7,19 @@ GDS := build/layout/conveyor_core.gds
 
 .PHONY: all build layout plots test check clean logic flow model-sweep datasheet-plots
 
-# one typical conversion; prints N as n_code
+# One conversion at the typical corner, printed as N and its error. Rows are judged by
+# `make check`: this run holds no row to a point that it was not written for.
+MAKE_RUN := build/make
 all: build
-	signoff sim signoff/lagless_amp_adc.toml convert --corner tt --samples 0 --at iin=$(IIN) --at m=0
+	@echo "one conversion at tt, $(IIN) (signoff sim, log in $(MAKE_RUN).log)"
+	@rm -rf $(MAKE_RUN)
+	@signoff sim signoff/lagless_amp_adc.toml convert --corner tt --samples 0 --at iin=$(IIN) --at m=0 \
+		--out $(MAKE_RUN) > $(MAKE_RUN).log 2>&1; \
+	if grep -q '^n_code =' $(MAKE_RUN)/spec/convert/*/post.log 2>/dev/null; then \
+		grep -h -E '^(n_code|m_frame|i_we_ua|err_pct) =' $(MAKE_RUN)/spec/convert/*/post.log; \
+	else \
+		tail -n 20 $(MAKE_RUN).log; echo "make: the conversion gave no N"; exit 1; \
+	fi
 
 build: $(COSIM) layout
 
@@ -40,6 +50,11 @@ logic:
 
 flow:
 	$(PYTHON) flow/flow.py
+
+# the controller's bench and reset test on the routed netlist of `make flow`, in build/logic-gates
+.PHONY: logic-gates
+logic-gates:
+	$(PYTHON) tb/gates.py
 
 # Longer records from the model: one model run at CORNER, then every M at every point of a
 # fine current grid (build/model/linearity_CORNER.csv, worst of each M on the terminal).

@@ -11,13 +11,24 @@ convert: the first frame of the whole macro after power-on, PD held low
 .csparam sensor_rs={sensor_rs}
 .csparam sensor_cdl={sensor_cdl}
 
-* PD held low
+* PD held low. RESET_N rises at t_reset_rise; held past 12 us, the run also prints the
+* AVDD current that RESET_N alone leaves in power-down.
 vpd pd_src 0 0
+.param tstop={t_reset_rise + 536u}
+.csparam t_reset_rise={t_reset_rise}
+.csparam tstop={tstop}
 
 .control
 save v(we) v(far) v(xsensor.x)
-save i(vwe_meter) i(vavdd) v(ready) v(xdut.int_rst_n) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(r0) v(r1) v(r2)
-tran 500n 538u
+save i(vwe_meter) i(vavdd) v(ready) v(xdut.int_rst_n) v(xdut.run) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(r0) v(r1) v(r2)
+tran 500n $&tstop
+if t_reset_rise > 12u
+  let reset_from = 10u
+  let reset_to = t_reset_rise - 2u
+  meas tran q_reset integ i(vavdd) from=$&reset_from to=$&reset_to
+  print reset_from reset_to
+end
+meas tran t_handover when v(xdut.run)=0.9 rise=1
 meas tran t_start1 when v(xdut.int_rst_n)=0.9 rise=1
 meas tran t_ready1 when v(ready)=0.9 rise=1
 let t_end1 = t_start1 + 256*tclk

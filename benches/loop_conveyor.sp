@@ -5,9 +5,17 @@ Conveyor loop gain with the Randles sensor, by Tian's two-injection method
 .csparam vdd_cs={vdd}
 
 vdd avdd 0 {vdd}
-ib2 ib2 0 175n
-vsum sum 0 {vdd/2}
-vdump dump 0 {vdd/2}
+
+* IB1, IB2, VCM and DUMP from the bias block, SUM from the integrator, as in the channel
+* The integrator is held in reset, so that OTA1's follower holds SUM at its level in the
+* channel while the whole copy flows into it.
+xir iref iref_source
+xref avdd 0 iref sum dump d pd nref nrefc reference
+xbias avdd 0 pd 0 nref nrefc ib1 ib2 vcm dump bias
+xint avdd 0 sum vout vcm ib1 int_rst_n integrator
+vd d 0 0
+vrst rst_src 0 0
+xdr7 int_rst_n rst_src pin_driver
 
 * controls: awake and converting, correction held
 vrun run_src 0 {vdd}
@@ -51,7 +59,7 @@ rhold hold_src hold_mid 1e15
 lhold hold_mid xamp.xota.ng 1e12
 
 .control
-save v(we) v(vwe) v(gate_amp) v(xamp.xota.ng) i(vi)
+save v(we) v(vwe) v(sum) v(gate_amp) v(xamp.xota.ng) i(vi)
 
 * auto-zero state: tie closed, Mf parked, OTA2's output on its storage
 alter vaz dc = 0
@@ -70,6 +78,8 @@ alter vtie dc = $&vdd_cs
 op
 let we_off_uv = (v(we) - v(vwe))*1e6
 echo "we_off_uv = $&we_off_uv"
+let sum_mv = (v(sum) - vdd_cs/2)*1e3
+echo "sum_mv = $&sum_mv"
 
 * voltage then current injection
 alter vi ac = 1

@@ -29,7 +29,8 @@ xiref iref iref_source
 * host logic
 vclk clk_src 0 pulse(0 {dvdd} 1u 5n 5n {tclk/2-5n} {tclk})
 xclk clk clk_src pin_driver
-vreset reset_src 0 pwl(0 0 4u 0 4.005u {dvdd})
+.param t_reset_rise=4u
+vreset reset_src 0 pwl(0 0 {t_reset_rise} 0 {t_reset_rise+5n} {dvdd})
 xreset reset_n reset_src pin_driver
 xpd pd pd_src pin_driver
 vm0 m0_src 0 {dvdd*mbit0}

@@ -8,6 +8,8 @@ from pathlib import Path
 
 IREF = 350e-9
 FRAME_CLOCKS = 256
+# READY rises on the falling edge after the reset clock that follows the frame's last clock
+READY_CLOCKS = FRAME_CLOCKS + 1.5
 
 # ngspice puts the plot's name before a vector from another plot (const.tclk = ...)
 _LINE = re.compile(r"^\s*(?:[A-Za-z]+\d*\.)?([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -76,8 +78,8 @@ def frame(values, index, supply, period, expected_range):
     vdl_start, vdl_end, vwe_mean = need(values, f"vdl_start{index}", f"vdl_end{index}", f"vwe_mean{index}")
     rs, cdl = need(values, "sensor_rs", "sensor_cdl")
     length = ready - start
-    if abs(length - FRAME_CLOCKS * period) > 0.5 * period:
-        raise MeasureError(f"READY of frame {index} came {length * 1e6:.2f} us after its first integration clock, not {FRAME_CLOCKS} clocks")
+    if abs(length - READY_CLOCKS * period) > 0.25 * period:
+        raise MeasureError(f"READY of frame {index} came {length * 1e6:.2f} us after its first integration clock, not {READY_CLOCKS:g} clocks")
     range_code = read_code(values, f"f{index}_r", 3, supply)
     if range_code != expected_range:
         raise MeasureError(f"frame {index} reports range {range_code}, but the bench set {expected_range:g}")
@@ -122,7 +124,17 @@ def convert_figures(values):
         "q0_size_pc": abs(first["q0"]) * 1e12,
         "err_source_pct": source_error_pct(first, source),
         "iactive_ua": (supply_current - 2 * first["pin"]) * 1e6,
-    }
+    } | reset_current(values)
+
+
+def reset_current(values):
+    """AVDD current while RESET_N alone holds the macro in power-down, where the run measures it."""
+    if "q_reset" not in values:
+        return {}
+    charge, start, end = need(values, "q_reset", "reset_from", "reset_to")
+    if end <= start:
+        raise MeasureError("the reset window is empty")
+    return {"ipd_reset_na": -charge / (end - start) * 1e9}
 
 
 def wake_figures(values):

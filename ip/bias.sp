@@ -64,7 +64,10 @@ xpu VCM VCM TOP TOP sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58
 xpl VG VG VCM VCM sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnt VG PD_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnv VCM PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcv VCM VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 5 pF of decoupling, so that the comparator's kick on VCM stays near 5 mV. With 0.3 pF
+* VCM swung by 30 mV at every clock edge, which moved the trip point 13 mV down and
+* left the reset level 1.25 LSB above it instead of half an LSB.
+xcv VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * DUMP clamp, a flipped voltage follower
 * The follower runs at the current density of the bottom divider diode, from a

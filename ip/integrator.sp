@@ -10,12 +10,12 @@ xpt1 TAIL IB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.
 xpt2 TAIL IB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpt3 TAIL IB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair, 184 and 144 um2 for about 1.3 mV sigma
-* INN is 1.28 times wider than INP on purpose, which holds the follower level 13 to
-* 15 mV above INP. The comparator's kickback raises its trip point by 4 to 5 mV
-* behind VOUT, so VOUT after reset sits about half an LSB above the trip point
-* and the first decision is D = 0.
-xpn DIODE INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=46 l=4 ad=13.34 as=13.34 pd=92.58 ps=92.58
+* input pair, 208 and 144 um2 for about 1.3 mV sigma
+* INN is 1.44 times wider than INP on purpose, which holds the follower level about
+* 21 mV above INP. The comparator's kickback on VOUT raises its trip point by 10 to
+* 13 mV against the bias block's stiff VCM, so VOUT after reset sits about half an
+* LSB above the trip point and the first decision is D = 0.
+xpn DIODE INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=52 l=4 ad=15.08 as=15.08 pd=104.58 ps=104.58
 xpp X1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * mirror load, 4/20 so its gm adds little offset

@@ -8,7 +8,11 @@
 
 .subckt lagless_amp_adc AVDD DVDD VSS WE VWE IREF CLK PD RESET_N M0 M1 M2
 + N0 N1 N2 N3 N4 N5 N6 N7 N8 RANGE0 RANGE1 RANGE2 READY
-xch AVDD VSS WE VWE IREF PD CLK TIE_N WEAK RUN AZ_N ZERO_N PARK1 PARK2 PARK3 BIAS_HOLD INT_RST_N MOD DEM CMP_EN D channel
+xch AVDD VSS WE VWE IREF PD_CH CLK TIE_N WEAK RUN AZ_N ZERO_N PARK1 PARK2 PARK3 BIAS_HOLD INT_RST_N MOD DEM CMP_EN D channel
+
+* RESET_N powers the channel down as PD does. The gate works from the pins, so the analog
+* power-down needs no clock and the operating point is solved in it.
+xpd_gate PD RESET_N VSS VSS DVDD DVDD PD_CH sky130_fd_sc_hd__or2b_2
 
 * controller
 ain [D M2 M1 M0 PD RESET_N CLK] [d_d m2_d m1_d m0_d pd_d reset_n_d clk_d] lagless_logic_in

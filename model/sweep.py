@@ -12,7 +12,8 @@ from pathlib import Path
 
 import conversion
 
-TUPLES = ("copy_phase_low_pct", "copy_phase_high_pct", "noise_currents")
+TUPLES = ("copy_phase_low_pct", "copy_phase_high_pct", "q0_currents", "q0_charge",
+          "frozen_currents", "frozen_sigma", "noise_currents")
 
 
 def load(path):
@@ -38,7 +39,7 @@ def rows(p, per_decade):
                 continue
             result = conversion.frame(p, current, m)
             ideal = conversion.FRAME_CLOCKS * current / (m * conversion.IREF)
-            worst, noiseless = conversion.worst_case(p, current, m)
+            first, later, noiseless = conversion.worst_case(p, current, m)
             yield {
                 "iin_a": f"{current:.6e}",
                 "m": m,
@@ -48,7 +49,8 @@ def rows(p, per_decade):
                 "code_error_lsb": f"{result['n'] - ideal:.4f}",
                 "err_pct": f"{conversion.frame_error_pct(result):.4f}",
                 "worst_noiseless_pct": f"{noiseless:.4f}",
-                "worst_pct": f"{worst:.4f}",
+                "worst_pct": f"{first:.4f}",
+                "worst_later_pct": f"{later:.4f}",
             }
 
 
@@ -77,10 +79,13 @@ def main(argv):
         inl = max(abs(float(row["code_error_lsb"])) for row in band)
         nominal = max(abs(float(row["err_pct"])) for row in band)
         worst = max(float(row["worst_pct"]) for row in band)
+        later = max(float(row["worst_later_pct"]) for row in band)
         print(f"m{m}_code_error_lsb = {inl:.4g}")
         print(f"m{m}_err_pct = {nominal:.4g}")
         print(f"m{m}_worst_err_pct = {worst:.4g}")
+        print(f"m{m}_worst_later_err_pct = {later:.4g}")
     print(f"worst_err_pct = {max(float(row['worst_pct']) for row in table if row['range_rule']):.4g}")
+    print(f"worst_later_err_pct = {max(float(row['worst_later_pct']) for row in table if row['range_rule']):.4g}")
     print(f"points = {len(table)}")
     return 0
 

@@ -31,7 +31,7 @@ def wake_values(n1=228, n2=229, current1=10e-6, current2=10e-6, limit=1.5, step1
               "t_pd_fall": 40.3e-6, "t_pd_high": 0.0, "dev_max": 0.4e-3, "dev_min": -1.2e-3, "q_pd": -2.8e-12,
               "pd_from": 10e-6, "pd_to": 38.3e-6, "i_release": 9.9e-6, "sensor_rs": 100.0, "sensor_cdl": 100e-9}
     for index, start, n, current, step in ((1, 51e-6, n1, current1, step1), (2, 565e-6, n2, current2, 0.0)):
-        values |= {f"t_start{index}": start, f"t_ready{index}": start + 256 * PERIOD + 6e-9,
+        values |= {f"t_start{index}": start, f"t_ready{index}": start + 257.5 * PERIOD + 6e-9,
                    f"q_we{index}": current * 256 * PERIOD,
                    f"vdl_start{index}": -1e-3, f"vdl_end{index}": -1e-3 + step, f"vwe_mean{index}": 0.0}
         values |= code_lines(f"f{index}_n", n, 9) | code_lines(f"f{index}_r", 5, 3)
@@ -323,3 +323,31 @@ def test_wake_without_a_new_value_fails(name):
     del values[name]
     with pytest.raises(measure.MeasureError, match=name):
         measure.wake_figures(values)
+
+
+# power-down current under RESET_N
+
+def test_reset_current_known_answer():
+    # 4.2 pC out of AVDD over 28 us is 150 nA drawn, over 14 us 300 nA
+    values = convert_values() | {"q_reset": -4.2e-12, "reset_from": 10e-6, "reset_to": 38e-6}
+    assert measure.convert_figures(values)["ipd_reset_na"] == pytest.approx(150.0)
+    values["reset_to"] = 24e-6
+    assert measure.convert_figures(values)["ipd_reset_na"] == pytest.approx(300.0)
+
+
+def test_reset_current_only_where_measured():
+    assert "ipd_reset_na" not in measure.convert_figures(convert_values())
+
+
+@pytest.mark.parametrize("missing", ["reset_from", "reset_to"])
+def test_reset_current_without_its_window_fails(missing):
+    values = convert_values() | {"q_reset": -4.2e-12, "reset_from": 10e-6, "reset_to": 38e-6}
+    del values[missing]
+    with pytest.raises(measure.MeasureError):
+        measure.convert_figures(values)
+
+
+def test_reset_current_empty_window_fails():
+    values = convert_values() | {"q_reset": -4.2e-12, "reset_from": 10e-6, "reset_to": 10e-6}
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.convert_figures(values)

@@ -4,6 +4,7 @@ Conveyor core: hand-over and modulation with the Randles sensor
 .include ip/conveyor_amp.sp
 .include ip/reference.sp
 .include ip/bias.sp
+.include ip/integrator.sp
 .param iin=10u
 .param m=0
 .param tclk=2u
@@ -43,19 +44,26 @@ Conveyor core: hand-over and modulation with the Randles sensor
 .csparam qpost={qpost}
 .csparam tstop={tstop}
 .csparam thand={thand}
+.csparam vdd_cs={vdd}
 
 vdd avdd 0 {vdd}
-vsum sum 0 {vdd/2}
 
-* IB2 and DUMP from the bias block, reference copy held on DUMP
+* IB1, IB2, VCM and DUMP from the bias block, reference copy held on DUMP
 * An ideal IB2 source would hide the small steps of the bias current that the DUMP
 * clamp causes at every MOD edge, and OTA2 is sensitive to them.
 xir iref iref_source
-xref avdd 0 iref sum dump d pd nref nrefc reference
+xref avdd 0 iref sum_core dump d pd nref nrefc reference
 xbias avdd 0 pd 0 nref nrefc ib1 ib2 vcm dump bias
 vd d 0 0
 vpd pd 0 0
-xl1 ib1 ib1 avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SUM held by the integrator in reset, where OTA1's follower level puts it in the channel
+* (13 to 15 mV above VCM). Left integrating, Cf would run VOUT into a rail within a window
+* at 10 uA, since no reference periods balance the copy here.
+vrst rst_src 0 0
+xdr7 int_rst_n rst_src pin_driver
+xint avdd 0 sum vout vcm ib1 int_rst_n integrator
+vsum sum_core sum 0
 
 * Tie closed and Mf parked until the hand-over edge, weak tie for two blanking clocks.
 * MOD is high for the first clock of each group and DEM toggles at the falling clock
@@ -85,7 +93,7 @@ vpark1 park1 0 {vdd*park1_of(mgroup)}
 vpark2 park2 0 {vdd*park2_of(mgroup)}
 vpark3 park3 0 {vdd*park3_of(mgroup)}
 xamp avdd 0 we_pin vwe gate ib2 run tie_n weak az_n zero_n pd park1 park2 park3 conveyor_amp
-xcore avdd 0 we_core gate sum dump_core mod dem conveyor_core
+xcore avdd 0 we_core gate sum_core dump_core mod dem conveyor_core
 vdump dump_core dump 0
 vmf we_core we_pin 0
 
@@ -94,7 +102,7 @@ vmf we_core we_pin 0
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-17
 
 .control
-save v(we) v(vwe) i(vpin) i(vmf) i(vsum) i(vdump)
+save v(we) v(vwe) v(sum) i(vpin) i(vmf) i(vsum) i(vdump)
 tran 20n $&tstop
 
 let wedev = abs(v(we) - v(vwe))*1000
@@ -135,5 +143,10 @@ meas tran imf avg i(vmf) from=$&tmeas to=$&tmeas_end
 meas tran qho integ i(vmf) from=$&thand to=$&tho_end
 let qho_pc = (20u*imf - qho)*1e12
 echo "qho_pc = $&qho_pc"
+
+* SUM's mean level over the measured span, against AVDD/2
+meas tran sum_mean avg v(sum) from=$&tmeas to=$&tmeas_end
+let sum_mv = (sum_mean - vdd_cs/2)*1e3
+echo "sum_mv = $&sum_mv"
 .endc
 .end

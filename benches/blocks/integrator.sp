@@ -93,6 +93,8 @@ let sum_peak_mv = 1000*(sum_peak - sum_rest)
 let vreset_mv = 1000*(vout_start - vcm_rest)
 let iq_ua = -1e6*iq
 let ipd_na = -1e9*ipd
+let cf_pf = 1e12*cf
+echo "cf_pf = $&cf_pf"
 echo "vout_min_v = $&vout_min_v"
 echo "sum_err_mv = $&sum_err_mv"
 echo "sum_peak_mv = $&sum_peak_mv"

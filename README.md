@@ -66,7 +66,20 @@ Edges are rising CLK edges counted from PD falling, so edge k comes (k − 1)·2
 | edge 8 | the weak tie opens and BIAS_HOLD falls; reset clock of the first frame |
 | edge 9 | first integration clock, 16 to 18 us after PD falls |
 
-RESET_N goes through the same sequence, so the convert bench, which starts from RESET_N, sees the same auto-zero and hand-over as a wake. The design notes in doc/notes/ give the reasons for each step and what went wrong before it (the hand-over at edge 6 because OTA2's zero needs up to 9 us at ss_cold, the park level by range because the double layer's charge at 10 uA depends on it).
+RESET_N powers the analog blocks down as PD does (the channel's power-down input is PD or not RESET_N, through a kit OR gate ahead of the controller) and goes through the same sequence, so the convert bench, which starts from RESET_N, sees the same auto-zero and hand-over as a wake. The design notes in doc/notes/ give the reasons for each step and what went wrong before it (the hand-over at edge 6 because OTA2's zero needs up to 9 us at ss_cold, the park level by range because the double layer's charge at 10 uA depends on it).
+
+## Frame timing
+
+A frame is one reset clock followed by 256 integration clocks, 514 us at 500 kHz, and frames run back to back. The comparator decides at every rising edge, and N counts the decisions taken at the ends of the 256 integration clocks. The decision at the start of the first clock is known, because the reset leaves VOUT about half an LSB above the comparator's trip point, and it is not counted. The decision at the end of the last clock is the only one that sees that clock's charge, so counting the ends centres the quantisation error at half a count either way at every M.
+
+| When (edges of the frame) | What happens |
+|---|---|
+| rising edge that ends clock 256 | MOD falls; the comparator takes the frame's last decision, and D holds it through the reset clock |
+| falling edge in the middle of the reset clock | the controller takes that decision; RST shorts Cf for the rest of the reset clock |
+| rising edge that ends the reset clock | N and RANGE change; the next frame's first integration clock starts |
+| next falling edge | READY rises for one clock |
+
+A host that samples on rising edges therefore sees READY high once, with N and RANGE stable for a whole clock before. PD or RESET_N asserted before the falling edge in the middle of the reset clock aborts the frame without READY. PD asserted after it still publishes the frame, since all its decisions are in, and RESET_N then clears N. PD and RESET_N pulses must be at least 2 ns wide (the kit's flops need 0.54 and 0.66 ns at ss and 1.60 V, and the input buffers narrow a pulse); a shorter pulse can leave the release flops metastable and the sequence partly reset (design note "Controller: logic bench on the gate-level netlist").
 
 ## Results
 
@@ -130,7 +143,7 @@ The open items, each with its reason, are in signoff/pending: the rows above tha
 
 ## Using it
 
-`make` builds the controller's co-simulation library and the drawn core, and runs one conversion at the typical corner (10 uA by default, `make IIN=1u` for another current, with M from the range rule); the line it prints holds `n_code`, the N of the first frame. `make check` is what CI runs: it builds everything, runs the pytest tests, prints the open items of signoff/pending and then runs `signoff run` on each configuration in signoff/.
+`make` builds the controller's co-simulation library and the drawn core, and runs one conversion at the typical corner (10 uA by default, `make IIN=1u` for another current, with M from the range rule); it prints `n_code`, the N of the first frame, with its range and error. Rows are judged only by `make check`, so `make` holds none of them to a point that it was not written for. `make check` is what CI runs: it builds everything, runs the pytest tests, prints the open items of signoff/pending and then runs `signoff run` on each configuration in signoff/.
 
 The project needs the `signoff` command (installed on the project's machines under /opt/signoff). signoff runs the benches at the specification's corners and with fixed-seed mismatch, holds each figure to its limit, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is the state of this project until every row is met. Besides signoff, a run needs ngspice 45 with d_cosim and KLU, Verilator, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, KLayout, Magic and Netgen, Python 3 with numpy, scipy, pytest and the klayout module, and the sky130A kit under $PDK_ROOT. `.ci/run` checks for the tools and installs the Python packages.
 
@@ -142,6 +155,7 @@ Other targets:
 | `make plots` | renders doc/conveyor_core_layout.png from that GDS |
 | `make logic` | the controller's self-checking bench and reset test in Icarus (tb/), as the logic bench runs them |
 | `make flow` | the controller through the kit's OpenROAD flow for sky130hd (flow/), as the flow bench runs it |
+| `make logic-gates` | the controller's bench and reset test on the routed netlist of `make flow`, with the kit's cell models (not part of CI) |
 | `make model-sweep CORNER=tt` | one model run at the corner, then every M at every point of a fine current grid into build/model/linearity_CORNER.csv |
 | `make datasheet-plots` | doc/error_vs_current.png and doc/wake_waveform.png, after `make check` (needs matplotlib) |
 
