@@ -11,9 +11,10 @@ convert: the first frame of the whole macro after power-on, PD held low
 .csparam sensor_rs={sensor_rs}
 .csparam sensor_cdl={sensor_cdl}
 
-* PD held low. RESET_N rises at t_reset_rise; held past 12 us, the run also prints the
-* AVDD current that RESET_N alone leaves in power-down.
+* PD held low. RESET_N rises at t_reset_rise, and from 10 us to 2 us before that the run
+* measures the AVDD current that RESET_N alone leaves in power-down.
 vpd pd_src 0 0
+.param t_reset_rise=16u
 .param tstop={t_reset_rise + 536u}
 .csparam t_reset_rise={t_reset_rise}
 .csparam tstop={tstop}

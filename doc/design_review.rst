@@ -247,3 +247,169 @@ runs, R15 to R21 from that reading.
      - None in this design. The datasheet tells the host to pulse PD between readings at low
        current, and the item stands in signoff/pending.
      - ota2_drift (one second at ff_hot only); signoff/pending (drift_low_current).
+
+Review of the built specification and of the noise revision
+-----------------------------------------------------------
+
+Once the whole specification was built, its netlists, layout script, controller, model and
+measurement code were read, and the figures behind the noise were run again. The noise proved
+to be the largest gap between what the rows showed and what a reading does, and the plan was
+revised with two loop bands, a quiet OTA2 and an averaged auto-zero. R23 to R36 come from that
+reading, R37 to R41 from one more reviewer who worked the revision by arithmetic. The quiet
+OTA2, the fine auto-zero phase, the mirror swapped with its cascodes and the frame band are not
+built yet, so the cases that they answer are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The correction held when AZ_N rises keeps a sample of OTA2's noise, and WE steps by it
+       at the hand-over: 36, 30 and 47 uV rms at WE at tt, ss_cold and ff_hot, 3.2 to 5% of a
+       first 100 nA frame at 1 sigma. No noiseless bench could see it.
+     - breaks rows
+     - zero_noise estimates it from .noise of the storage capacitor in the auto-zero state
+       over the nulling ratio that the same deck measures, and the model puts it on the double
+       layer at the hand-over. The quiet OTA2 and the fine phase that bring it under 6 uV are
+       not built yet.
+     - zero_noise (figures only; its rows come with the quiet conveyor); the model bench prints
+       the sample at four currents and carries it in model_range; design note "Conveyor: the
+       frozen auto-zero sample".
+   * - R24
+     - N counted the decisions at the starts of the 256 clocks, so the last clock's charge was
+       never counted and the quantisation error at M = 1 spanned -1.38 to +0.21 counts.
+     - costs margin
+     - N counts the decisions at the ends of the clocks. RST now shorts Cf from the middle of
+       the reset clock, after the comparator's last decision, and N changes at the end of the
+       reset clock.
+     - logic bench, half codes at both ends of every band (275 failures on the old controller);
+       the model's count tests; convert at 100 nA.
+   * - R25
+     - The model read one count above the transistors in 16 of 18 frames, and agreement was
+       checked only at 10 uA, M = 32.
+     - breaks rows
+     - The lost count was the reset margin. The comparator's kick on the channel's 0.3 pF VCM
+       moved its trip point 13 mV below the blk_comparator figure, so VOUT reset 1.25 LSB
+       above it. VCM now has 5 pF and OTA1's INN is wider, which puts the margin near half
+       an LSB, and the model reads the margin from the integrator and comparator on the bias
+       block's own VCM.
+     - model_agreement, model_agreement_1u and model_agreement_100n; design note "Bias: the
+       comparator's kick on VCM took a count from every frame".
+   * - R26
+     - Model terms came from budget limits: q0 from the rows' bounds, the auto-zero residue
+       counted on top of it, the reset margin's sigma of 3 mV from the budget.
+     - costs margin
+     - q0 comes from the three transistor frames at the corner (the residue is inside it),
+       the margin's sigma from eight mismatch samples of model/reset_level.sp, Cf from the
+       integrator bench, and every parameter is printed by the model bench.
+     - tests/test_model.py reads canned block logs in tests/cases/model and checks each
+       parameter against a hand calculation.
+   * - R27
+     - The worst error added random terms linearly, and noise after quantisation.
+     - costs margin
+     - A fixed-seed Monte Carlo of 20 000 frames a point injects the reset offset, the frozen
+       sample and the frame noise where each acts, with the quantiser in the loop, and takes
+       the 99.73rd percentile, for first frames and for later ones.
+     - model_range; the model bench's worst_later_err_pct; tests/test_model.py.
+   * - R28
+     - 18 of 21 planted one-line faults in the model passed its tests, because every test
+       term was zero or symmetric.
+     - costs margin
+     - Known-answer tests with unequal, non-zero values for every term.
+     - tests/test_model.py; 123 of 126 one-line mutants caught, the three others equivalent
+       (design note "Model: known-answer tests").
+   * - R29
+     - At M > 1 the counted noise behaves as kT/C on GATE, so more OTA2 current does not lower
+       it, and capacitance at GATE slows the hand-over.
+     - breaks rows
+     - Two loop bands: the wide band through the hand-over, a frame band joined at GATE's own
+       voltage for the frames. Not built yet.
+     - Not covered yet. noise_conveyor's estimate is carried by the model and stands in
+       signoff/pending (noise_budget).
+   * - R30
+     - DEM swaps only the mirror's mains, and the self-cascodes and crossbar stay on their
+       sides.
+     - costs margin
+     - Each half swaps with its own cascode, and the layout interleaves the cascodes with end
+       dummies. Not built yet.
+     - Not covered yet. core_copy_10u and core_copy_100n stand out of reach in
+       signoff/pending.
+   * - R31
+     - OTA2's tail and sinks follow 0.42 um-wide feeds whose threshold shift breaks their
+       ratios, so its pair runs at 0.52 uA a side.
+     - costs margin
+     - Tail, sinks and feeds from one unit device, sized by count. Not built yet.
+     - Not covered yet.
+   * - R32
+     - A PD edge near the frame's last edge could load a half-updated N, and a runt PD could
+       leave the ties and RUN out of step with the state.
+     - breaks rows
+     - The sequence leaves power-down only through the release flops. The tally is staged,
+       one flop decides whether the frame ran whole, and N loads a half clock later. Every
+       control is a register recomputed from the next state at each edge.
+     - logic bench, PD and RESET_N within 1 ps to 2 ns of the frame's last edges and runts
+       there (767 and 672 failures on the old controller), also on the routed netlist (design
+       note "Controller: logic bench on the gate-level netlist").
+   * - R33
+     - RESET_N did not reach the analog blocks, so a channel held in reset drew its active
+       current.
+     - costs margin
+     - The channel's power-down input is PD or not RESET_N, through a kit OR gate.
+     - pd_current_reset (convert with RESET_N held low and PD low).
+   * - R34
+     - BIAS_HOLD and PARK were decoded from the state register, which synthesis re-encodes,
+       and N and READY changed on the same edge.
+     - minor
+     - Both are registers, and N is stable half a clock before READY rises.
+     - logic bench; its glitch checks found 57 PARK glitches on the old controller's
+       synthesised netlist and none on the new one.
+   * - R35
+     - `make` exited 1 on a clean clone, because it judged every convert row at 10 uA.
+     - costs margin
+     - `make` runs one conversion and prints N, its range and its error. Rows are judged by
+       `make check` alone.
+     - `make` on a clean clone.
+   * - R36
+     - blk_core held SUM at AVDD/2 from an ideal source, and loop_conveyor used an ideal IB2,
+       SUM and DUMP.
+     - minor
+     - SUM comes from the integrator held in reset on the bias block's IB1 and VCM, and IB2
+       and DUMP from the bias and reference blocks.
+     - blk_core, loop_conveyor; design note "Core: the copy with SUM where the channel holds
+       it".
+   * - R37
+     - A quiet OTA2 at 3 uA a side breaks the active row.
+     - breaks rows
+     - OTA2 at most 7 uA in all, its pair near 2 uA a side. Not built yet.
+     - Not covered yet (active_current holds the present OTA2).
+   * - R38
+     - Joining the frame band at the first frame's reset clock at 100 nA turns GATE's
+       unfinished hand-over into a WE offset of about 19 uV.
+     - breaks rows
+     - The band joins at the second frame's reset clock at M = 1. Not built yet.
+     - Not covered yet.
+   * - R39
+     - More OTA2 transconductance raises the wide band's 10 uA crossover to a point with about
+       20 degrees of margin.
+     - breaks rows
+     - GATE's capacitance scales with OTA2's transconductance. Not built yet.
+     - Not covered yet (conveyor_stability holds the present OTA2).
+   * - R40
+     - 15 nV/rtHz is out of reach within the active row, and a 6 us first-order fine zero
+       leaves 5.4 to 7.1 uV.
+     - costs margin
+     - The frozen sample's budget is 6 uV, a floor set by the wake's time and the active row.
+     - Not covered yet (zero_noise prints the present sample).
+   * - R41
+     - The error table did not close at 100 nA, the model added the auto-zero residue on top
+       of the measured q0, and the Monte Carlo would have cost 7 CPU-minutes a corner.
+     - breaks rows
+     - First and later frames are budgeted apart, q0 holds the residue, and the Monte Carlo
+       is vectorised across its frames.
+     - model_range (first frames) and worst_later_err_pct (later frames); the model bench's
+       run time in CI.

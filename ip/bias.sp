@@ -58,10 +58,14 @@ xib2 IB2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * VCM divider
 * Two equal lvt diodes, each in its own well tied to its source, split AVDD in
-* half. The bottom diode's gate (VG) also biases the clamp follower.
+* half. The bottom diode's gate (VG) also biases the clamp follower. They are 4 um wide
+* so that VCM's 5 pF charges within a few microseconds of the wake; at 1 um the wake
+* was still 2.5 mV short at the first integration clock and OTA2's zero took 0.1 us
+* longer at ss_cold. The clamp's copies keep their own widths, since the divider's
+* voltages do not change.
 xpt TOP PD AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpu VCM VCM TOP TOP sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpl VG VG VCM VCM sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpu VCM VCM TOP TOP sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl VG VG VCM VCM sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnt VG PD_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnv VCM PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 5 pF of decoupling, so that the comparator's kick on VCM stays near 5 mV. With 0.3 pF

@@ -20,7 +20,7 @@ import conversion  # noqa: E402
 from measure import MeasureError, frame, need, read_values  # noqa: E402
 from noise import noise_figures, read_spectrum  # noqa: E402
 
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 4
 PARAMETERS_FILE = "parameters.json"
 
 # transistor frames, each compared with the model's frame at its own sensor current and q0

@@ -38,17 +38,7 @@ def main():
     ]
 
     logic.note(f"netlist {netlist}")
-    figures = []
-    try:
-        for name, defines, sources, figure in runs:
-            figures.append((figure, logic.run_one(work, name, defines, sources, figure)))
-    except RuntimeError as error:
-        logic.note(str(error))
-        return 1
-
-    for figure, value in figures:
-        print(f"{figure} = {value}")
-    return 0
+    return logic.run_all(work, runs)
 
 
 if __name__ == "__main__":

@@ -52,17 +52,11 @@ def run_one(work, name, defines, sources, figure):
     return int(values[0])
 
 
-def main():
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
-    work.mkdir(parents=True, exist_ok=True)
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            note(f"{tool} is not on PATH")
-            return 1
-
+def run_all(work, runs):
+    """Each run in turn, then its figure as "name = value"; 1 if any run fails."""
     figures = []
     try:
-        for name, defines, sources, figure in RUNS:
+        for name, defines, sources, figure in runs:
             figures.append((figure, run_one(work, name, defines, sources, figure)))
     except RuntimeError as error:
         note(str(error))
@@ -71,6 +65,17 @@ def main():
     for figure, value in figures:
         print(f"{figure} = {value}")
     return 0
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    work.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            note(f"{tool} is not on PATH")
+            return 1
+
+    return run_all(work, RUNS)
 
 
 if __name__ == "__main__":

@@ -90,7 +90,8 @@ def transistor_points(values_file):
 # model curves
 
 def model_curves(p):
-    """For each M over its range-rule band: currents, signed error, worst with noise at 3 sigma, worst without."""
+    """For each M over its range-rule band: currents, signed error, and the worst of first frames
+    and of later frames at the 99.73rd percentile and without noise."""
     curves = {}
     for m in conversion.RANGES:
         low, high = conversion.legal_band(m)
@@ -99,7 +100,7 @@ def model_curves(p):
         currents = conversion.sweep_points(low, high, POINTS_PER_DECADE)
         signed = [conversion.frame_error_pct(conversion.frame(p, current, m)) for current in currents]
         worst = np.array([conversion.worst_case(p, current, m) for current in currents])
-        curves[m] = (currents, np.array(signed), worst[:, 0], worst[:, 1])
+        curves[m] = (currents, np.array(signed), worst[:, 0], worst[:, 1], worst[:, 2])
     return curves
 
 
@@ -116,8 +117,9 @@ def plot(curves, points, parameters_file, values_file, output):
     for colour, m in zip(colours, conversion.RANGES):
         if m not in curves:
             continue
-        currents, signed, worst, noiseless = curves[m]
-        axes.fill_between(currents, -worst, worst, color=colour, alpha=0.18, linewidth=0)
+        currents, signed, first, later, noiseless = curves[m]
+        axes.fill_between(currents, -first, first, color=colour, alpha=0.12, linewidth=0)
+        axes.fill_between(currents, -later, later, color=colour, alpha=0.25, linewidth=0)
         axes.plot(currents, noiseless, currents, -noiseless, color=colour, linewidth=0.8, linestyle="--")
         axes.plot(currents, signed, color=colour, linewidth=1.6, label=f"M = {m}")
 
@@ -135,7 +137,8 @@ def plot(curves, points, parameters_file, values_file, output):
                       fontsize=7, color="black")
 
     axes.plot([], [], color="grey", linewidth=0.8, linestyle="--", label="model worst, no noise")
-    axes.fill_between([], [], [], color="grey", alpha=0.3, label="model worst, noise at 3\u03c3")
+    axes.fill_between([], [], [], color="grey", alpha=0.15, label="model, first frame, 99.73%")
+    axes.fill_between([], [], [], color="grey", alpha=0.35, label="model, later frames, 99.73%")
     axes.axhline(0, color="black", linewidth=0.6)
     axes.set_xscale("log")
     axes.set_xlim(0.9 * conversion.I_LOW, 1.25 * conversion.I_HIGH)
