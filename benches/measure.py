@@ -144,7 +144,11 @@ def wake_figures(values):
     high, low, charge_pd, pd_from, pd_to, release = need(values, "dev_max", "dev_min", "q_pd", "pd_from", "pd_to", "i_release")
     if pd_to <= pd_from:
         raise MeasureError("the power-down window is empty")
-    frames = [frame(values, index, supply, period, range_code) for index in (1, 2)]
+    (count,) = need(values, "wake_frames")
+    if count not in (1, 2):
+        raise MeasureError(f"the run holds {count:g} whole frames after the wake, not 1 or 2")
+    count = int(count)
+    frames = [frame(values, index, supply, period, range_code) for index in range(1, count + 1)]
     errors = [frame_errors(each) for each in frames]
     # A frame whose pin or sensor current runs backwards has no error figure, and it meets no bar.
     worst = [max(pin, sensor) if None not in (pin, sensor) else None for pin, sensor in errors]
@@ -157,14 +161,14 @@ def wake_figures(values):
         "q0_pc": first["q0"] * 1e12,
         "err1_source_pct": source_error_pct(first, source),
         "release_ratio": release / source,
-        "aborted_ready": int("t_ready3" in values),
+        "aborted_ready": int(f"t_ready{count + 1}" in values),
     }
     # With a short PD pulse the window lies before PD rose and holds no power-down current.
     if pd_high <= pd_from:
         figures["ipd_na"] = -charge_pd / (pd_to - pd_from) * 1e9
     figures |= {f"err{index}_pct": error for index, error in enumerate(worst, 1) if error is not None}
     figures |= {f"err1_{name}_pct": error for name, error in zip(("pin", "sensor"), errors[0]) if error is not None}
-    if first["pin"] > 0:
+    if count == 2 and first["pin"] > 0:
         figures["settle_pct"] = (frames[1]["pin"] - first["pin"]) / first["pin"] * 100
     return figures
 

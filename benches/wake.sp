@@ -1,11 +1,15 @@
-wake: power-down with current flowing, wake, two frames, a third cut short by PD
+wake: power-down with current flowing, wake, one or two frames, the next cut short by PD
 
 .include benches/macro_bench.sp
 
 .param iin=10u
 .param m=0
 .param t_pd_fall=40.3u
-.param t_pd_rise={t_pd_fall + 1051.7u}
+
+* frames = 1 or 2 whole frames after the wake; PD then rises 3.5 clocks into the next one,
+* after the reset clock that publishes the last whole frame
+.param frames=1
+.param t_pd_rise={t_pd_fall + (frames > 1 ? 1051.7u : 537.7u)}
 .param tstop={t_pd_rise + 24u}
 .csparam tclk={tclk}
 .csparam frame_iin={iin}
@@ -13,6 +17,7 @@ wake: power-down with current flowing, wake, two frames, a third cut short by PD
 .csparam frame_mcode={mcode}
 .csparam t_pd_fall={t_pd_fall}
 .csparam t_pd_rise={t_pd_rise}
+.csparam wake_frames={frames}
 .csparam tstop={tstop}
 .csparam err_limit={err_limit_pct}
 .csparam t_pd_high={t_pd_high}
@@ -50,25 +55,16 @@ meas tran q_pd integ i(vavdd) from=$&pd_from to=$&pd_to
 meas tran t_release when v(xdut.weak)=0.9 fall=1 td=$&t_pd_fall
 meas tran i_release find i(vwe_meter) at=$&t_release
 meas tran t_start1 when v(xdut.int_rst_n)=0.9 rise=1 td=$&t_pd_fall
-meas tran t_start2 when v(xdut.int_rst_n)=0.9 rise=2 td=$&t_pd_fall
 meas tran t_ready1 when v(ready)=0.9 rise=1 td=$&t_pd_fall
-meas tran t_ready2 when v(ready)=0.9 rise=2 td=$&t_pd_fall
-meas tran t_ready3 when v(ready)=0.9 rise=3 td=$&t_pd_fall
 let t_end1 = t_start1 + 256*tclk
-let t_end2 = t_start2 + 256*tclk
 let t_read1 = t_ready1 + 0.5u
-let t_read2 = t_ready2 + 0.5u
 meas tran q_we1 integ i(vwe_meter) from=$&t_start1 to=$&t_end1
-meas tran q_we2 integ i(vwe_meter) from=$&t_start2 to=$&t_end2
 
 * double layer and WE across each frame
 let vdl = v(xsensor.x) - v(far)
 meas tran vdl_start1 find vdl at=$&t_start1
 meas tran vdl_end1 find vdl at=$&t_end1
 meas tran vwe_mean1 avg v(deviation) from=$&t_start1 to=$&t_end1
-meas tran vdl_start2 find vdl at=$&t_start2
-meas tran vdl_end2 find vdl at=$&t_end2
-meas tran vwe_mean2 avg v(deviation) from=$&t_start2 to=$&t_end2
 
 meas tran f1_n0 find v(n0) at=$&t_read1
 meas tran f1_n1 find v(n1) at=$&t_read1
@@ -82,6 +78,18 @@ meas tran f1_n8 find v(n8) at=$&t_read1
 meas tran f1_r0 find v(r0) at=$&t_read1
 meas tran f1_r1 find v(r1) at=$&t_read1
 meas tran f1_r2 find v(r2) at=$&t_read1
+
+* The frame that PD cuts short must bring no READY, so its measure is expected to fail.
+if wake_frames > 1
+meas tran t_start2 when v(xdut.int_rst_n)=0.9 rise=2 td=$&t_pd_fall
+meas tran t_ready2 when v(ready)=0.9 rise=2 td=$&t_pd_fall
+meas tran t_ready3 when v(ready)=0.9 rise=3 td=$&t_pd_fall
+let t_end2 = t_start2 + 256*tclk
+let t_read2 = t_ready2 + 0.5u
+meas tran q_we2 integ i(vwe_meter) from=$&t_start2 to=$&t_end2
+meas tran vdl_start2 find vdl at=$&t_start2
+meas tran vdl_end2 find vdl at=$&t_end2
+meas tran vwe_mean2 avg v(deviation) from=$&t_start2 to=$&t_end2
 meas tran f2_n0 find v(n0) at=$&t_read2
 meas tran f2_n1 find v(n1) at=$&t_read2
 meas tran f2_n2 find v(n2) at=$&t_read2
@@ -94,6 +102,9 @@ meas tran f2_n8 find v(n8) at=$&t_read2
 meas tran f2_r0 find v(r0) at=$&t_read2
 meas tran f2_r1 find v(r1) at=$&t_read2
 meas tran f2_r2 find v(r2) at=$&t_read2
-print frame_iin frame_dvdd frame_mcode tclk t_pd_fall t_pd_rise err_limit pd_from pd_to t_pd_high sensor_rs sensor_cdl
+else
+meas tran t_ready2 when v(ready)=0.9 rise=2 td=$&t_pd_fall
+end
+print wake_frames frame_iin frame_dvdd frame_mcode tclk t_pd_fall t_pd_rise err_limit pd_from pd_to t_pd_high sensor_rs sensor_cdl
 .endc
 .end

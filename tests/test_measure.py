@@ -27,7 +27,7 @@ def code_lines(prefix, value, width, supply=1.8):
 
 def wake_values(n1=228, n2=229, current1=10e-6, current2=10e-6, limit=1.5, step1=0.0):
     """A wake run with 10 uA settled on the double layer (-1 mV across it); step1 is its change over frame 1."""
-    values = {"frame_dvdd": 1.8, "tclk": PERIOD, "frame_mcode": 5, "frame_iin": 10e-6, "err_limit": limit,
+    values = {"wake_frames": 2, "frame_dvdd": 1.8, "tclk": PERIOD, "frame_mcode": 5, "frame_iin": 10e-6, "err_limit": limit,
               "t_pd_fall": 40.3e-6, "t_pd_high": 0.0, "dev_max": 0.4e-3, "dev_min": -1.2e-3, "q_pd": -2.8e-12,
               "pd_from": 10e-6, "pd_to": 38.3e-6, "i_release": 9.9e-6, "sensor_rs": 100.0, "sensor_cdl": 100e-9}
     for index, start, n, current, step in ((1, 51e-6, n1, current1, step1), (2, 565e-6, n2, current2, 0.0)):
@@ -351,3 +351,42 @@ def test_reset_current_empty_window_fails():
     values = convert_values() | {"q_reset": -4.2e-12, "reset_from": 10e-6, "reset_to": 10e-6}
     with pytest.raises(measure.MeasureError, match="empty"):
         measure.convert_figures(values)
+
+
+# a wake run with one whole frame
+
+def one_frame(values):
+    """The same run with only its first frame, and the second one cut short by PD."""
+    kept = {name: value for name, value in values.items()
+            if not name.startswith(("f2_", "t_start2", "t_ready2", "q_we2", "vdl_start2", "vdl_end2", "vwe_mean2"))}
+    return kept | {"wake_frames": 1}
+
+
+def test_one_frame_known_answer():
+    figures = measure.wake_figures(one_frame(wake_values()))
+    assert figures["wake_us"] == pytest.approx(10.7)
+    assert figures["err1_pct"] == pytest.approx(0.25, abs=1e-9)
+    assert "err2_pct" not in figures and "settle_pct" not in figures
+    assert figures["aborted_ready"] == 0
+
+
+def test_one_frame_that_misses_has_no_wake():
+    assert measure.wake_figures(one_frame(wake_values(n1=240)))["wake_us"] == 1000
+
+
+def test_one_frame_aborted_frame_with_ready_is_reported():
+    values = one_frame(wake_values()) | {"t_ready2": 0.6e-3}
+    assert measure.wake_figures(values)["aborted_ready"] == 1
+
+
+@pytest.mark.parametrize("count", [0, 3, 1.5])
+def test_frame_count_other_than_one_or_two_fails(count):
+    with pytest.raises(measure.MeasureError, match="frames"):
+        measure.wake_figures(wake_values() | {"wake_frames": count})
+
+
+def test_frame_count_missing_fails():
+    values = wake_values()
+    del values["wake_frames"]
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(values)

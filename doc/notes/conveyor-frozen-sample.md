@@ -10,6 +10,6 @@ We take the noise of v(CAZ, VWE) and not of v(NG, VWE). Once the hold switch ope
 | ss_cold | 30.1 | 29.4 | 28.7 | 27.3 | 31.5 |
 | ff_hot | 46.8 | 46.9 | 46.9 | 46.7 | 23.1 |
 
-The table gives frozen_uv (uV rms at WE) from `signoff sim signoff/lagless_amp_adc.toml zero_noise --corner C --at iin=I --at m=M` on the conveyor of commit a3abc65. The integral has stopped growing by 10 MHz (937.36 uV at CAZ up to 10 MHz, 937.38 up to 100 MHz, tt and 100 nA), and the noise below 1 kHz adds about 110 uV of it in quadrature.
+The table gives frozen_uv (uV rms at WE) from `signoff sim signoff/lagless_amp_adc.toml zero_noise --corner C --at iin=I --at m=M`, run outside CI on the working tree that became commit bf8fe36 (the conveyor is that of commit a3abc65). The model bench repeats the four currents at every corner in CI, and the README gives those figures. The integral has stopped growing by 10 MHz (937.36 uV at CAZ up to 10 MHz, 937.38 up to 100 MHz, tt and 100 nA), and the noise below 1 kHz adds about 110 uV of it in quadrature.
 
 The budget is 6 uV rms at WE at every corner (architecture, Noise), so this conveyor misses it by six to eight times. Its OTA2 has near 60 nV/rtHz at the input, and the single auto-zero phase holds a sample as wide as its own loop. The fix is the quiet conveyor of the architecture: OTA2 near 20 nV/rtHz and a fine phase of at least 6 us that averages the noise before the hold. The zero_noise rows come with it.

@@ -11,4 +11,4 @@ blk_core used to hold SUM at AVDD/2 from an ideal source. In the channel OTA1's 
 | 10 uA, M = 32 | ff_hot | 0.306 | 0.264 | |
 | 100 nA, M = 1 | ff_hot | 0.415 | 0.410 | |
 
-The runs are `signoff sim` of blk_core on commit a3abc65 with the extracted core. The ideal-SUM figures at ss_cold and ff_hot come from scratch copies of the same decks with the old source put back. The other figures barely moved, except qmiss_pc at 10 uA and M = 1 (-3.13 to -2.19 pC) and win_err_pct at M = 32 (0.0135 to 0.0123%). core_copy_10u still misses at ss_cold and ff_hot, and at ss_cold by more than before.
+The runs are `signoff sim` of blk_core with the extracted core, outside CI, on the working tree that became commit bf8fe36 but before OTA1's INN was widened (design note "Bias: the comparator's kick on VCM took a count from every frame"), which lifted SUM by about 7 mV more. The README gives the copy rows from the CI run. The ideal-SUM figures at ss_cold and ff_hot come from scratch copies of the same decks with the old source put back. The other figures barely moved, except qmiss_pc at 10 uA and M = 1 (-3.13 to -2.19 pC) and win_err_pct at M = 32 (0.0135 to 0.0123%). core_copy_10u still misses at ss_cold and ff_hot, and at ss_cold by more than before.
