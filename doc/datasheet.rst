@@ -16,9 +16,11 @@ incremental sigma-delta converter, and for the other M - 1 clocks to a dump line
 
 with no trim, and neither the integrating capacitor nor the clock period enters the result. The
 macro converts 100 nA to 10 uA from 1.7 to 1.9 V between 0 and 70 C on a 500 kHz clock. It
-wakes from power-down in 16.7 us, and the first frame after a wake already meets its error
-limit, so the host can duty-cycle it (signoff run in the clean-clone CI of commit 5422bc4, as
-every figure below unless it names another run).
+wakes from power-down in 16.7 us, so the host can duty-cycle it, and in the noiseless
+transistor runs the first frame after a wake already meets its error limit. The conveyor's
+noise, which those runs cannot show, widens a first frame at 100 nA to 12.1 to 16.2% at
+3 sigma and later frames to 9.4% (the model, below). Every figure comes from the signoff run in
+the clean-clone CI of commit 0a6d7dc unless it names another run.
 
 The technique follows H. Li, S. Boling and A. J. Mason, "Power Efficient Instrumentation with
 100 fA-Sensitivity and 164 dB-Dynamic Range for Wearable Chronoamperometric Gas Sensor Arrays"
@@ -82,7 +84,8 @@ Pins
      - Power-down, active high, asynchronous. N and RANGE are kept.
    * - RESET_N
      - in
-     - Reset, active low, asynchronous. Forces power-down and clears N and RANGE.
+     - Reset, active low, asynchronous. Powers the analog blocks down as PD does, holds the
+       controller in power-down and clears N and RANGE.
    * - M0 to M2
      - in
      - log2 of M, 0 to 5 (6 and 7 act as 5). Taken at each frame's reset clock.
@@ -94,7 +97,8 @@ Pins
      - log2 of the M that produced N.
    * - READY
      - out
-     - High for one clock after every completed frame.
+     - High for one clock after every completed frame, from the falling edge that follows
+       the change of N and RANGE.
 
 Operating conditions
 --------------------
@@ -176,24 +180,55 @@ RESET_N goes through the same sequence.
    * - edge 9
      - First integration clock, 16 to 18 us after PD falls.
    * - 256 clocks later
-     - READY for one clock with N and RANGE of the frame, and the next frame's reset clock.
+     - The next frame's reset clock. N and RANGE of the frame change at its end, and READY
+       rises half a clock later.
 
-Frames then follow back to back, 514 us each. A PD pulse of any length, even one shorter than a
-clock, aborts the frame in progress without READY, and N and RANGE keep the last completed
-frame.
+Frames then follow back to back, 514 us each. PD or RESET_N asserted at any time before the
+middle of the reset clock that follows a frame aborts that frame without READY, and N and RANGE
+keep the last completed frame. PD asserted after the middle of that reset clock still publishes
+the frame, because all of its decisions are in. PD and RESET_N pulses must be at least 2 ns
+wide.
 
 .. figure:: wake_waveform.png
    :width: 100%
 
    WE against VWE and the WE pin current through power-down, the wake and the first frame at
-   10 uA and M = 32, tt, from a plot deck (doc/plots/wake_waveform.sp) run on commit 5422bc4
+   10 uA and M = 32, tt, from a plot deck (doc/plots/wake_waveform.sp) run on commit 0a6d7dc
    by `make datasheet-plots`. Hand-over at 10.7 us, weak tie open at 14.7 us, first
-   integration clock at 16.7 us and READY at 528.7 us after PD falls.
+   integration clock at 16.7 us and READY at 531.7 us after PD falls.
+
+Frame timing
+------------
+
+The comparator decides at every rising edge, and N counts the decisions taken at the ends of
+the 256 integration clocks. The reset leaves VOUT about half an LSB above the trip point, so the
+decision at the start of the first clock is known and is not counted, and the decision at the
+end of the last clock, the only one that sees that clock's charge, is. The quantisation error
+is then centred at half a count either way at every M. For example, at M = 1 and 100.5 nA
+(73.5 counts) N reads 73 or 74, never 72.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Edge
+     - What happens
+   * - rising edge that ends clock 256
+     - MOD falls, and the comparator takes the frame's last decision
+   * - falling edge in the middle of the reset clock
+     - The controller takes that decision, and the integrator is reset for the rest of the clock
+   * - rising edge that ends the reset clock
+     - N and RANGE change, and the next frame's first integration clock starts
+   * - next falling edge
+     - READY rises for one clock
+
+A host that samples on rising edges sees READY high once, with N and RANGE stable for a whole
+clock before.
 
 Results
 -------
 
-The figures come from the signoff run in the clean-clone CI run of commit 5422bc4, at the
+The figures come from the signoff run in the clean-clone CI run of commit 0a6d7dc, at the
 specification's corners: tt (1.8 V, 27 C), ss_cold (slow transistors, high passives, 1.7 V,
 0 C) and ff_hot (fast transistors, low passives, 1.9 V, 70 C), with ten fixed-seed mismatch
 samples at tt where stated. "Extracted core" is the whole channel with the conveyor core from
@@ -213,52 +248,52 @@ controller through the kit's OpenROAD flow for sky130hd.
      - Source
    * - Conversion error, 100 nA to 10 uA, M by the range rule
      - 3 %
-     - 1.46 %
+     - 0.45 %
      - ff_hot, 100 nA
      - extracted core
    * - Conversion error, M = 32, 10 uA, tt
      - 1.5 %
-     - 0.21 %
+     - 0.29 %
      - tt
      - extracted core
    * - Conversion error, M = 32, 10 uA, every corner and mismatch
      - 3 %
-     - 0.64 %
-     - ss_cold
+     - 0.73 %
+     - tt, sample 6
      - extracted core
    * - Conversion error, M = 4, 1 uA, tt
      - 1.5 %
-     - 0.50 %
+     - 0.18 %
      - tt
      - extracted core
    * - Conversion error, M = 4, 1 uA, every corner and mismatch
      - 3 %
-     - 0.52 %
-     - tt, sample 5
+     - 0.73 %
+     - tt, sample 6
      - extracted core
    * - Conversion error, M = 1, 100 nA, every corner
      - 3 %
-     - 1.46 %
-     - ff_hot
+     - 0.45 %
+     - ff_hot, 100 nA
      - extracted core
    * - WE deviation from VWE through power-down, wake and modulation, 10 uA
      - 5 mV
      - 2.64 mV
-     - ff_hot
+     - ff_hot, 10 uA
      - extracted core
    * - Wake time, PD falling to the first frame within its error limit
      - 20 us
      - 16.7 us
      - every corner and current
      - extracted core
-   * - AVDD current in power-down
+   * - AVDD current in power-down, by PD or by RESET_N
      - 100 nA
      - 15.9 nA
-     - ff_hot
+     - ff_hot, 10 uA
      - extracted core
    * - Active AVDD current less the sensor current and its copy, M = 32, 10 uA
      - 12 uA
-     - 8.48 uA
+     - 9.10 uA
      - tt
      - extracted core
    * - Conveyor and integrator loop phase margin
@@ -271,15 +306,15 @@ controller through the kit's OpenROAD flow for sky130hd.
      - 0.42 mV/s
      - ff_hot
      - schematic
-   * - Model against transistors, M = 32, 10 uA
+   * - Model against transistors, M = 32 at 10 uA, M = 4 at 1 uA, M = 1 at 100 nA
      - 1 %
-     - 0.50 %
-     - tt
+     - 0.55 %
+     - ss_cold, 1 uA
      - model
-   * - Model's worst error, every M, noise at 3 sigma
+   * - Model's worst error of a first frame, every M, 99.73rd percentile with noise
      - 3 %
-     - 10.2 %
-     - ff_hot, 1.26 uA, M = 8
+     - 16.21 %
+     - ff_hot, 100 nA, M = 1
      - model, not met
    * - Controller bench failures, outputs unknown after reset
      - 0
@@ -288,7 +323,7 @@ controller through the kit's OpenROAD flow for sky130hd.
      - RTL
    * - Controller setup and hold slack, slow and fast, 5% derate
      - 0 ns
-     - 26.4 and 0.145 ns
+     - 27.4 ns and 0.11 ns
      -
      - routed
    * - Controller routing violations
@@ -300,8 +335,8 @@ controller through the kit's OpenROAD flow for sky130hd.
 The error of a frame is the larger of two, against the mean WE pin current and against the
 sensor's own current (the pin current less what charges the double layer), so a charge left on
 the electrode by the wake shows in it. Noise is not in the transient figures (see below). In the
-same run the routed controller takes 3367 um² of sky130hd cells (394 instances with its
-taps, buffers and 61 sequential cells) on a die of 8276 um², and the conveyor core 6134 um².
+same run the routed controller takes 3814 um² of sky130hd cells (44% of its core, with 65
+flip-flops) on a die of 9541 um², and the conveyor core 6134 um².
 
 Conversion error against current
 --------------------------------
@@ -309,36 +344,63 @@ Conversion error against current
 .. figure:: error_vs_current.png
    :width: 100%
 
-   Conversion error of the model for every M over its range, with its worst case without noise
-   and with the noise estimate at 3 sigma, and the transistor frames at tt, all from the
-   signoff run in the clean-clone CI of commit 5422bc4
-   (`make datasheet-plots SIGNOFF_RUN=<that run's build/signoff/lagless_amp_adc>`).
+   Conversion error of the model for every M over its range at tt, the worst case of a first
+   frame and of later frames at the 99.73rd percentile with the conveyor's noise, the worst case
+   without noise, and the transistor frames, all from the signoff run in the clean-clone CI of
+   commit 0a6d7dc (`make datasheet-plots SIGNOFF_RUN=<that run's build/signoff/lagless_amp_adc>`).
 
 What a host should know
 -----------------------
 
-**The first frame after a wake** (same signoff run) starts 16.7 us after PD falls and meets the error limits
-above, so it can be used. The wake leaves some charge on the double layer: 2.9 to 3.1 pC at
-10 uA (M = 32), which the windows of the first frame count about 5.8 times against a frame of
-5120 pC, so about 0.35% of reading, and under 1 pC at 1 uA and 0.2 pC at 100 nA. The second
-frame no longer carries it. The electrode stays within 2.7 mV of its bias through power-down,
-the wake and modulation.
+**The first frame after a wake** starts 16.7 us after PD falls. In the noiseless transistor
+runs it meets the error limits above. The wake leaves some charge on the double layer: 2.6 to 3.1 pC
+at 10 uA (M = 32), which the windows of the first frame count about 5.8 times against a frame
+of 5120 pC, so about 0.35% of reading, under 0.75 pC at 1 uA and under 0.18 pC at 100 nA. The
+second frame no longer carries it (0.15% at 10 uA and tt). The electrode stays within 2.64 mV of
+its bias through power-down, the wake and modulation.
+
+**Noise.** ngspice has no periodic noise analysis and its devices are silent in a transient
+run, so the conveyor's noise comes from `.noise`, and the model carries it (model bench of the
+same signoff run). Two parts reach the count. The frame's own noise, across the double layer and
+weighted by what the frame's windows count, is 1.9 to 2.3% of a 100 nA frame at 1 sigma,
+2.2% at 1 uA (M = 4), 3.0% at the bottom of the M = 8 range (1.29 uA), where each 2 us window
+samples the noise on its own, and 1.1 to 1.2% at 10 uA (M = 32). The auto-zero also freezes a
+sample of OTA2's noise when the correction is held, and WE steps by it at the hand-over: 30 to
+47 uV rms at WE over the corners, which the first frame counts as 3.2 to 5.0% of a 100 nA frame
+and under 0.8% of the higher ranges' frames. With both, the 99.73rd percentile of the error is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Worst point of the range
+     - tt
+     - ss_cold
+     - ff_hot
+   * - First frame after a wake (100 nA, M = 1)
+     - 13.5 % (100 nA, M = 1)
+     - 12.1 % (100 nA, M = 1)
+     - 16.2 % (100 nA, M = 1)
+   * - Later frames (bottom of the M = 8 range)
+     - 8.9 % (1260 nA, M = 8)
+     - 9.4 % (1260 nA, M = 8)
+     - 9.4 % (1260 nA, M = 8)
+   * - Any frame, without noise
+     - 1.09 % (398 nA, M = 2)
+     - 1.91 % (315 nA, M = 2)
+     - 0.88 % (5650 nA, M = 32)
+
+A host that needs more should average frames, and at low current should drop the first frame
+after a wake. The transient figures in the results table do not include noise.
 
 **While awake**, OTA2's held correction drifts by 0.42 mV/s at WE at ff_hot and 70 C, the only
-corner where the drift was simulated. The nulling pair's range is designed to keep WE within about 2.5 mV
-of VWE however long the channel stays awake, and every wake zeroes the correction again. Note that
-an offset of WE also draws current through the sensor's own resistance, 10 nA per mV in the
-Randles cell of the benches (100 kOhm), so at the drift above a 100 nA reading moves by about
-4% a second. A host that reads low currents hot should therefore pulse PD between readings,
-which costs the frame in progress and the 16.7 us wake.
-
-**Noise is an estimate.** ngspice has no periodic noise analysis and its devices are silent in
-a transient run, so the conveyor's noise in a frame comes from `.noise` across the double layer,
-weighted by what the frame's windows count, here from the model bench of the same signoff run. At 1 sigma it is 1.9 to 2.3% of a 100 nA frame at
-M = 1 and 1.1 to 1.2% of a 10 uA frame at M = 32 over the three corners, and it peaks at 3.0
-to 3.1% at the bottom of the M = 8 range (1.26 uA), where each 2 us window samples the noise
-on its own. The error budget allowed 0.3%. A host that needs
-less should average frames, and the figures above do not include it.
+corner where the drift row runs (a run at ss_cold with OTA2's offset forced to 2 mV drifted
+faster, and is listed as open). The nulling pair's range is designed to keep WE within about
+2.5 mV of VWE however long the channel stays awake, and every wake zeroes the correction again.
+Note that an offset of WE also draws current through the sensor's own resistance, 10 nA per mV
+in the Randles cell of the benches (100 kOhm), so at the drift above a 100 nA reading moves by
+about 4% a second. A host that reads low currents hot should therefore pulse PD between
+readings, which costs the frame in progress and the 16.7 us wake.
 
 **Open rows.** These stand in signoff/pending with their best figures:
 
@@ -349,25 +411,25 @@ less should average frames, and the figures above do not include it.
    * - Row
      - Limit
      - Best figure
-   * - Model's worst error, every M, noise at 3 sigma
+   * - Model's worst error of a first frame, every M, with noise
      - 3 %
-     - 10.06 to 10.18% over the corners (2.48 to 2.93% without noise); out of reach after
-       three recorded attempts
+     - 12.1 to 16.2% over the corners (later frames 8.9 to 9.4%, without noise up to
+       1.91%); out of reach after three recorded attempts
    * - Double layer's charge at the first integration clock, 10 uA, M = 32
      - 2.5 pC
-     - 2.94 to 3.13 pC; out of reach after three recorded attempts
+     - 2.57 to 3.11 pC; out of reach after three recorded attempts
    * - Copy of the drawn core, 10 uA, M = 32
      - ±0.1 %
-     - -0.234 % (ss_cold) to +0.306 % (ff_hot); out of reach after three recorded attempts
+     - -0.309 % (ss_cold, 10 uA) to +0.259 % (ff_hot, 10 uA); out of reach after three recorded attempts
    * - Copy of the drawn core over a frame, 100 nA, M = 1
      - ±0.3 %
-     - +0.415 % (ff_hot); out of reach after the same attempts
-   * - Conveyor noise against the error budget
-     - 0.3 %
-     - 1.9 to 2.3 % at 100 nA, 1 sigma (estimate)
+     - +0.411 % (ff_hot, 100 nA); out of reach after the same attempts
+   * - Conveyor noise and frozen auto-zero sample against the error budget
+     - 0.3 % and 6 uV
+     - 1.9 to 2.3 % at 100 nA, 1 sigma, and 30 to 47 uV (estimates)
    * - OTA2's zero time at slow transistors, 0 C, 1.7 V and low passives, outside the corners
      - 9 us
-     - 9.47 us, with 8.0 uV left at WE against 20 uV
+     - 9.25 us, with 3.8 uV left at WE against 20 uV
    * - A 100 nA reading while awake, through the held correction's drift (no row holds it)
      - none
      - about 4% a second at ff_hot, in the benches' Randles cell

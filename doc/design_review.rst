@@ -50,18 +50,19 @@ run shows the case so far.
        pin current cannot see a disturbed electrode after wake.
      - partly adopted
      - The rows keep the pin current, as the specification allows 5 mV on the electrode. The
-       wake bench also prints the first frame's error against the source current and the
-       change between the first two frames.
-     - wake bench (err1_source_pct, settle_pct); convert prints err_source_pct.
+       wake bench also prints the first frame's error against the source current and, where
+       it runs two frames, the change between them.
+     - wake bench (err1_source_pct; settle_pct in the two-frame run of wake_second_frame);
+       convert prints err_source_pct.
    * - R5
      - PD reaches the analog blocks at once but the controller only through flops, so a short
        PD pulse between edges dumps Cf while READY still follows with a wrong N.
      - blocks
      - PD sets the controller's power-down state asynchronously and releases it through two
        flops.
-     - wake bench (the third frame is cut by PD and must not give READY, aborted_ready); the
-       logic bench cuts frames with PD pulses of many lengths and phases, between edges and just
-       before and after a frame's last edge (logic_bench).
+     - wake bench (the frame after the last whole one is cut by PD and must not give READY,
+       aborted_ready); the logic bench cuts frames with PD pulses of many lengths and phases,
+       between edges and just before and after a frame's last edge (logic_bench).
    * - R6
      - The reset level of VOUT and the comparator's trip point differ by the offsets of OTA1 and
        the comparator, which moves the count by 57 LSB/V and was summed linearly.
@@ -373,7 +374,8 @@ built yet, so the cases that they answer are not covered yet.
      - costs margin
      - `make` runs one conversion and prints N, its range and its error. Rows are judged by
        `make check` alone.
-     - `make` on a clean clone.
+     - `make` on a clean clone of commit bf8fe36, which printed n_code = 229 for 10 uA and
+       exited 0.
    * - R36
      - blk_core held SUM at AVDD/2 from an ideal source, and loop_conveyor used an ideal IB2,
        SUM and DUMP.

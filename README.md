@@ -4,7 +4,7 @@ lagless-amp-adc is a current-to-digital macro for one amperometric gas-sensor ch
 
     N = 256 * Iin / (M * Iref)
 
-so that Iin = M * Iref * N / 256, with Iref = 350 nA from the system and M = 1, 2, 4, 8, 16 or 32 set on pins. Neither the integrating capacitor nor the clock period enters the result. The channel converts 100 nA to 10 uA and runs from 1.7 to 1.9 V between 0 and 70 C on a 500 kHz clock. It wakes from power-down in time for the host to duty-cycle it: the first integration clock comes 16.7 us after PD falls, and the first frame already meets its error bar (the clean-clone CI run of commit 5422bc4, Results below).
+so that Iin = M * Iref * N / 256, with Iref = 350 nA from the system and M = 1, 2, 4, 8, 16 or 32 set on pins. Neither the integrating capacitor nor the clock period enters the result. The channel converts 100 nA to 10 uA and runs from 1.7 to 1.9 V between 0 and 70 C on a 500 kHz clock. It wakes from power-down in time for the host to duty-cycle it: the first integration clock comes 16.7 us after PD falls, and in the noiseless transistor runs the first frame already meets its error bar. With the conveyor's noise, which those runs cannot show, the model puts the first frame after a wake within 12.1 to 16.2% at the 99.73rd percentile (at 100 nA) and later frames within 9.4% (Results below, from the clean-clone CI run of commit 0a6d7dc).
 
 The technique follows H. Li, S. Boling and A. J. Mason, "Power Efficient Instrumentation with 100 fA-Sensitivity and 164 dB-Dynamic Range for Wearable Chronoamperometric Gas Sensor Arrays" (IEEE ISCAS 2015, Sections II and III), and H. Li's dissertation "Compact, Low-Power Microelectronic Instrumentation for Wearable Electrochemical Sensor Arrays in Health Hazard Monitoring" (Michigan State University, 2016, Chapter 4).
 
@@ -66,7 +66,7 @@ Edges are rising CLK edges counted from PD falling, so edge k comes (k − 1)·2
 | edge 8 | the weak tie opens and BIAS_HOLD falls; reset clock of the first frame |
 | edge 9 | first integration clock, 16 to 18 us after PD falls |
 
-RESET_N powers the analog blocks down as PD does (the channel's power-down input is PD or not RESET_N, through a kit OR gate ahead of the controller) and goes through the same sequence, so the convert bench, which starts from RESET_N, sees the same auto-zero and hand-over as a wake. The design notes in doc/notes/ give the reasons for each step and what went wrong before it (the hand-over at edge 6 because OTA2's zero needs up to 9 us at ss_cold, the park level by range because the double layer's charge at 10 uA depends on it).
+RESET_N powers the analog blocks down as PD does (the channel's power-down input is PD or not RESET_N, through a kit OR gate from the pins) and goes through the same sequence, so the convert bench, which starts from RESET_N, sees the same auto-zero and hand-over as a wake. The design notes in doc/notes/ give the reasons for each step and what went wrong before it (the hand-over at edge 6 because OTA2's zero needs up to 9 us at ss_cold, the park level by range because the double layer's charge at 10 uA depends on it).
 
 ## Frame timing
 
@@ -83,63 +83,86 @@ A host that samples on rising edges therefore sees READY high once, with N and R
 
 ## Results
 
-The tables come from the signoff runs in the clean-clone CI run of commit 5422bc4 on this machine (`.ci/run` with an empty HOME, 28 min 25 s in all and 196 CPU-minutes on 8 cores, of which `make check` took 1703 s). A second clean-clone CI run, of commit b04abc2 with the machine otherwise idle, gave the same figures in 24 min 57 s (`make check` 1495 s, 174 CPU-minutes). The Source column says what each figure was simulated on. "Extracted core" means the whole channel with the conveyor core from its extracted layout (Magic, capacitance only) and the other five analog blocks as sky130 transistors from their SPICE netlists with estimated wire loads, the controller running as its RTL through d_cosim. signoff's own table prints "on the schematic" for these rows, because the other blocks are not drawn. "Schematic" means a block bench on the SPICE netlists, "model" the Python model with its parameters from block runs at the same corner, "RTL" the controller in Icarus, and "routed" the controller after the kit's OpenROAD flow. Mismatch rows take ten fixed-seed samples at tt. The conversion error of a frame is the larger of two, against the mean WE pin current and against the sensor's own current (the pin current less what charges the sensor's double layer), so a charge left on the electrode by the wake shows in it.
+The tables come from the signoff runs in the clean-clone CI run of commit 0a6d7dc on this machine (`.ci/run` with an empty HOME, 28 min 13 s in all and 203 CPU-minutes on 8 cores, of which `make check` took 1692 s). The Source column says what each figure was simulated on. "Extracted core" means the whole channel with the conveyor core from its extracted layout (Magic, capacitance only) and the other five analog blocks as sky130 transistors from their SPICE netlists with estimated wire loads, the controller running as its RTL through d_cosim. signoff's own table prints "on the schematic" for these rows, because the other blocks are not drawn. "Schematic" means a block bench on the SPICE netlists, "model" the Python model with its parameters from block runs at the same corner, "RTL" the controller in Icarus, and "routed" the controller after the kit's OpenROAD flow. Mismatch rows take ten fixed-seed samples at tt. The conversion error of a frame is the larger of two, against the mean WE pin current and against the sensor's own current (the pin current less what charges the sensor's double layer), so a charge left on the electrode by the wake shows in it. Transient runs are noiseless, so the conversion rows hold no noise. The model carries it (below).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Main function at tt, 100 nA to 10 uA | 3 % | 1.45 % | tt, 100 nA | extracted core | met |
-| Main function at every corner, 100 nA to 10 uA | 3 % | 1.46 % | ff_hot, 100 nA | extracted core | met |
-| Conversion error, M = 32, 10 uA, tt | 1.5 % | 0.21 % | tt | extracted core | met |
-| Conversion error, M = 32, 10 uA, every corner | 3 % | 0.64 % | ss_cold | extracted core | met |
-| Conversion error, M = 32, 10 uA, mismatch | 3 % | 0.64 % | tt, sample 8 | extracted core | met |
-| Conversion error, M = 4, 1 uA, tt | 1.5 % | 0.50 % | tt | extracted core | met |
-| Conversion error, M = 4, 1 uA, every corner | 3 % | 0.50 % | tt | extracted core | met |
-| Conversion error, M = 4, 1 uA, mismatch | 3 % | 0.52 % | tt, sample 5 | extracted core | met |
-| Conversion error, M = 1, 100 nA, every corner | 3 % | 1.46 % | ff_hot | extracted core | met |
-| WE deviation through power-down, wake and modulation, 10 uA | 5 mV | 2.64 mV | ff_hot | extracted core | met |
+| Main function at tt, 100 nA to 10 uA | 3 % | 0.37 % | tt, 500 nA | extracted core | met |
+| Main function at every corner, 100 nA to 10 uA | 3 % | 0.45 % | ff_hot, 100 nA | extracted core | met |
+| Conversion error, M = 32, 10 uA, tt | 1.5 % | 0.29 % | tt | extracted core | met |
+| Conversion error, M = 32, 10 uA, every corner | 3 % | 0.29 % | tt, 10 uA | extracted core | met |
+| Conversion error, M = 32, 10 uA, mismatch | 3 % | 0.73 % | tt, sample 6 | extracted core | met |
+| Conversion error, M = 4, 1 uA, tt | 1.5 % | 0.18 % | tt | extracted core | met |
+| Conversion error, M = 4, 1 uA, every corner | 3 % | 0.18 % | ss_cold, 1 uA | extracted core | met |
+| Conversion error, M = 4, 1 uA, mismatch | 3 % | 0.73 % | tt, sample 6 | extracted core | met |
+| Conversion error, M = 1, 100 nA, every corner | 3 % | 0.45 % | ff_hot, 100 nA | extracted core | met |
+| WE deviation through power-down, wake and modulation, 10 uA | 5 mV | 2.64 mV | ff_hot, 10 uA | extracted core | met |
 | Wake time to the first frame within its error bar, 100 nA, 1 uA, 10 uA | 20 us | 16.7 us | every corner and current | extracted core | met |
-| AVDD current in power-down | 100 nA | 15.9 nA | ff_hot | extracted core | met |
-| Active AVDD current less the sensor current and its copy, M = 32, 10 uA | 12 uA | 8.48 uA | tt | extracted core | met |
+| AVDD current in power-down | 100 nA | 15.9 nA | ff_hot, 10 uA | extracted core | met |
+| Active AVDD current less the sensor current and its copy, M = 32, 10 uA | 12 uA | 9.10 uA | tt | extracted core | met |
 | Conveyor loop phase margin, 100 nA and 10 uA | 45 deg | 59.3 deg | ff_hot, 10 uA | schematic | met |
-| Integrator loop phase margin | 45 deg | 60.7 deg | ff_hot | schematic | met |
-| Model against transistors, M = 32, 10 uA | 1 % | 0.50 % | tt | model and extracted core | met |
-| Model's worst error, 100 nA to 10 uA, every M, noise at 3 sigma | 3 % | 10.2 % | ff_hot, 1.26 uA, M = 8 | model | missed, out of reach |
+| Integrator loop phase margin | 45 deg | 60.3 deg | ff_hot | schematic | met |
+| Model against transistors, M = 32, 10 uA | 1 % | 0.00 % | every corner | model and extracted core | met |
+| Model's worst error of a first frame, 100 nA to 10 uA, every M, 99.73rd percentile | 3 % | 16.21 % | ff_hot, 100 nA, M = 1 | model | missed, out of reach |
 | Controller bench failures | 0 | 0 | | RTL | met |
 | Controller outputs unknown after reset | 0 | 0 | | RTL | met |
-| Controller setup slack, slow and fast, 5% derate | 0 ns | 26.4 ns | | routed | met |
-| Controller hold slack, slow and fast, 5% derate | 0 ns | 0.145 ns | | routed | met |
+| Controller setup slack, slow and fast, 5% derate | 0 ns | 27.4 ns | | routed | met |
+| Controller hold slack, slow and fast, 5% derate | 0 ns | 0.11 ns | | routed | met |
 | Controller routing violations | 0 | 0 | | routed | met |
-| Stretch: conversion error at M = 32, 10 uA, every corner | 1.5 % | 0.64 % | ss_cold | extracted core | met |
+| Stretch: conversion error at M = 32, 10 uA, every corner | 1.5 % | 0.29 % | tt, 10 uA | extracted core | met |
 | Stretch: wake time | 5 us | 16.7 us | every corner | extracted core | missed |
 
-The model agrees with the transistors to 0.44 to 0.50% of reading at the three corners (it reads one count more than the frame). Its worst error without noise is 2.48 to 2.93%, at 100 nA and M = 1. With the conveyor's noise estimate at 3 sigma the worst error is 10.06 to 10.18%, at the bottom of the M = 8 range, and the row stands as out of reach after three recorded attempts (design notes "Model noise", first to third attempt). The model's full linearity, every M on 100 points a decade at each corner from the same run's parameters, is recorded in the design note "Model: full linearity over every range", with its one noiseless miss (3.03% at ss_cold, M = 1, between the bench's grid points).
+N counts the comparator's decisions at the ends of the 256 clocks (Frame timing), and the reset leaves VOUT 9.3 to 10.5 mV above the trip point at the three corners, half an LSB, so the count's quantisation error is centred. The first 100 nA frame reads 0.45 % at worst, where a count is 1.37%.
+
+### The model
+
+The model (model/conversion.py) runs a frame clock by clock with every term from a block run at the same corner: the mirror's two DEM phases at 100 nA and 10 uA and the steering switch's charge (blk_core), the reference copy and its switching charge (blk_reference), the integrator's charge error and Cf (blk_integrator), the reset level against the comparator's trip point with its sigma over eight mismatch samples (model/reset_level.sp, the integrator and comparator on the bias block's own IB1 and VCM), the leakage into SUM (model/leak.sp), the double layer's charge at the first integration clock (q0) from three transistor frames at 10 uA, 1 uA and 100 nA, the frame noise (noise_conveyor at six currents) and the frozen auto-zero sample (zero_noise at four). The worst error comes from a fixed-seed Monte Carlo of 20 000 frames at each point of the range, with the reset offset, the frozen sample (as charge on the double layer at the hand-over) and the frame noise (as charge in the windows) each injected where it acts and the quantiser in the loop. model_range is the 99.73rd percentile of |error| of a first frame at the worst point, and the model prints the same figure for frames after the first.
+
+| Figure (model bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Agreement with the transistor frame, 10 uA, M = 32 | 0.00 % (229 against 229) | 0.00 % (228 against 228) | 0.00 % (229 against 229) |
+| Agreement, 1 uA, M = 4 (project's row, 1 %) | 0.55 % (182 against 183) | 0.55 % (182 against 183) | 0.00 % (183 against 183) |
+| Agreement, 100 nA, M = 1 (project's row, 1 %) | 0.00 % (73 against 73) | 0.00 % (73 against 73) | 0.00 % (73 against 73) |
+| Worst first frame, 99.73rd percentile | 13.5 % (100 nA, M = 1) | 12.1 % (100 nA, M = 1) | 16.2 % (100 nA, M = 1) |
+| Worst later frame, 99.73rd percentile | 8.9 % (1260 nA, M = 8) | 9.4 % (1260 nA, M = 8) | 9.4 % (1260 nA, M = 8) |
+| Worst frame without noise | 1.09 % (398 nA, M = 2) | 1.91 % (315 nA, M = 2) | 0.88 % (5650 nA, M = 32) |
+| Reset margin and its sigma over 8 samples, mV | 9.3, 2.9 | 10.0, 2.9 | 10.5, 3.6 |
+| Frame noise, 1 sigma, 100 nA (M = 1) / 1 uA (M = 4) / 1.29 uA (M = 8) / 10 uA (M = 32), % of a frame | 2.26 / 2.23 / 2.98 / 1.09 | 2.31 / 2.19 / 2.97 / 1.08 | 1.94 / 2.25 / 3.01 / 1.17 |
+| Frozen auto-zero sample at WE, 1 sigma, 100 nA / 1 uA / 1.29 uA / 10 uA, uV | 36.4 / 36.2 / 36.1 / 35.8 | 30.1 / 29.4 / 28.7 / 27.3 | 46.8 / 46.9 / 46.9 / 46.7 |
+| The same as the first frame's windows count it, % of a frame | 3.90 / 0.51 / 0.55 / 0.22 | 3.23 / 0.42 / 0.43 / 0.17 | 5.01 / 0.66 / 0.71 / 0.29 |
+
+The model reads the transistors' own count at 10 uA and 100 nA at every corner. At 1 uA it reads one count less at tt and ss_cold (0.55%, within the project's 1% row), where the transistor frame sits 0.11 LSB above a code edge. The count it used to gain against the transistors (one count in nearly every frame) was the reset margin: the comparator's kick on the bias block's 0.3 pF VCM had moved the trip point 13 mV lower in the channel than in blk_comparator (design note "Bias: the comparator's kick on VCM took a count from every frame").
+
+Noise decides the worst error. The frozen sample and the frame noise are estimates from `.noise`, since ngspice has no periodic noise analysis and its devices are silent in a transient run. At 100 nA the frozen sample (30 to 47 uV rms at WE) leaves 3.2 to 5.0% of a first frame at 1 sigma, and the frame noise adds 1.9 to 2.3%. Later frames are worst at the bottom of the M = 8 band, where each 2 us window counts the noise on its own (3.0% at 1 sigma). A quieter OTA2 with a fine auto-zero phase, and a narrower loop band for the frames, are the next steps. Until then model_range stands in signoff/pending as out of reach after three recorded attempts (design notes "Model noise", first to third attempt), with the figures above.
 
 The project's own rows hold the blocks to the error budget:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Copy of the drawn core with its switches, 10 uA, M = 32 | ±0.1 % | +0.306 % | ff_hot (-0.234 % at ss_cold) | extracted | missed, out of reach |
-| Copy of the drawn core with its switches over a frame, 100 nA, M = 1 | ±0.3 % | +0.415 % | ff_hot | extracted | missed, out of reach |
+| Copy of the drawn core with its switches, 10 uA, M = 32 | ±0.1 % | -0.309 % | ss_cold, 10 uA | extracted | missed, out of reach |
+| Copy of the drawn core with its switches over a frame, 100 nA, M = 1 | ±0.3 % | +0.411 % | ff_hot, 100 nA | extracted | missed, out of reach |
 | Reference copy against IREF, SUM at VCM ±0.15 V | ±0.2 % | +0.013 % | ff_hot | schematic | met |
-| Offset left at WE after auto-zero, OTA2's offset forced to +2 and -2 mV | 20 uV | 3.05 uV | tt | schematic | met |
+| Offset left at WE after auto-zero, OTA2's offset forced to +2 and -2 mV | 20 uV | 3.22 uV | tt | schematic | met |
 | OTA2's output against the park voltage as the correction is held | 25 mV | 5.25 mV | ss_cold | schematic | met |
-| PD falling to a zero settled within 5 uV | 9 us | 8.56 us | ss_cold | schematic | met |
+| PD falling to a zero settled within 5 uV | 9 us | 8.96 us | ss_cold | schematic | met |
 | Drift of the held correction at WE over a second awake | 1 mV/s | 0.42 mV/s | ff_hot | schematic | met |
 | Wake time with the storage node preset to either rail, 100 nA | 20 us | 16.7 us | tt | extracted core | met |
 | Wake time after a PD pulse shorter than a clock, 100 nA | 20 us | 16.7 us | tt | extracted core | met |
-| Double layer's charge at the first integration clock, 10 uA, M = 32 | 2.5 pC | 3.13 pC | tt | extracted core | missed, out of reach |
-| Double layer's charge at the first integration clock, 1 uA, M = 4 | 1 pC | 0.77 pC | tt | extracted core | met |
-| Double layer's charge at the first integration clock, 100 nA, M = 1 | 0.25 pC | 0.17 pC | ff_hot | extracted core | met |
+| Error of the second frame after a wake, 10 uA, M = 32 | 1.5 % | 0.15 % | tt | extracted core | met |
+| Double layer's charge at the first integration clock, 10 uA, M = 32 | 2.5 pC | 3.11 pC | tt, 10 uA | extracted core | missed, out of reach |
+| Double layer's charge at the first integration clock, 1 uA, M = 4 | 1 pC | 0.75 pC | tt, 1 uA | extracted core | met |
+| Double layer's charge at the first integration clock, 100 nA, M = 1 | 0.25 pC | 0.18 pC | ff_hot, 100 nA | extracted core | met |
+| AVDD current with RESET_N low and PD low | 100 nA | 15.8 nA | ff_hot, 10 uA | extracted core | met |
+| Model against transistors, M = 4, 1 uA | 1 % | 0.55 % | ss_cold | model and extracted core | met |
+| Model against transistors, M = 1, 100 nA | 1 % | 0.00 % | every corner | model and extracted core | met |
 
-The conveyor core's configuration (signoff/conveyor_core.toml) found no DRC violation and an LVS match (37 devices and 8 ports) in the same run. Its DRC ran without density and antenna rules, as signoff notes. Its copy rows miss at the corner extremes. The self-cascoded mains sit in triode, and the cascodes' DIBL turns the difference between the mirror gate and SUM into a copy error whose sign follows the corner. Every change that lowers it adds gate area on the mirror's gate line, and cascodes of twice the length cost the first frame after a 100 nA wake a count, so the rows stand as out of reach (design notes "Core copy", first to third attempt). The conversion rows above are met with the core as drawn.
+The conveyor core's configuration (signoff/conveyor_core.toml) found no DRC violation and an LVS match (37 devices and 8 ports) in the same run. Its DRC ran without density and antenna rules, as signoff notes. Its copy rows miss at the corner extremes, now measured with SUM where the channel's integrator holds it (design note "Core: the copy with SUM where the channel holds it"). The self-cascoded mains sit in triode, and the cascodes' DIBL turns the difference between the mirror gate and SUM into a copy error whose sign follows the corner. Every change that lowers it adds gate area on the mirror's gate line, and cascodes of twice the length cost the first frame after a 100 nA wake a count, so the rows stand as out of reach (design notes "Core copy", first to third attempt). The conversion rows above are met with the core as drawn.
 
 The charge at 10 uA misses its budget of 2.5 pC by about 0.6 pC. In power-down the strong tie carries the whole sensor current into the VWE line, and the 10 ohm of tie and line leave about 2.7 pC on the double layer at the first integration clock whatever Mf's park does, so the row stands as out of reach after three recorded attempts (design notes "Hand-over charge at 10 uA", first to third attempt). The conversion rows are met with it, because the windows of a 10 uA frame count 3 pC about 5.8 times against 5120 pC (0.35%).
 
-The conveyor's noise is an estimate, since ngspice has no periodic noise analysis and its devices are silent in a transient run. `.noise` across the double layer, weighted by what a frame counts, gives 1.94 to 2.31% of a frame at 1 sigma at 100 nA (M = 1) and 1.08 to 1.17% at 10 uA (M = 32) over the three corners (the model runs of the same CI run), against the 0.3% that the error budget allows. OTA2's input pair and its folding sinks set it. The transient rows above do not contain it, and the model carries it at 3 sigma.
+Outside CI, every block bench ran once at the crossings that the specification's ranges allow (slow and fast transistors, hot, at 1.7 V, passives against transistors, and AVDD 0.2 V above and below DVDD), on commit d450300, and the blocks that this change altered (bias, integrator and the reset margin behind them, and OTA2's zero on the new bias) ran again at the four process crossings on commit 0a6d7dc (design note "Crossings of the specification's range"). No block stopped working. Every row held except OTA2's zero time at slow transistors, 0 C, 1.7 V and low passives, which reads 9.25 us against 9 us on the new bias (9.47 us on commit d450300) while the offset left at the earliest hold stays at 3.8 uV. The reset margin lies between 9.3 and 11.6 mV at every crossing, so the first decision stays known.
 
-Outside CI, every block bench also ran once at the crossings that the specification's ranges allow (slow and fast transistors, hot, at 1.7 V, passives against transistors, and AVDD 0.2 V above and below DVDD), on commit d450300. No block stopped working, and every row held except OTA2's zero time at slow transistors, 0 C, 1.7 V and low passives, which reads 9.47 us against 9 us while the offset left at the earliest hold stays at 8.0 uV.
-
-The open items, each with its reason, are in signoff/pending: the rows above that stand as out of reach, the noise estimate against its budget, the zero time at that crossing, and the drift of the held correction, which at ff_hot moves a 100 nA reading about 4% a second through the sensor's own resistance. The whole-channel wake runs with OTA2's offset forced, which the design review asked for, ran outside CI and are recorded in the design note "Wake runs with OTA2's offset forced". The datasheet (doc/datasheet.rst) gives the macro's figures for a user.
+The open items, each with its reason, are in signoff/pending: the rows above that stand as out of reach, the noise and the frozen sample against their budgets, the zero time at the cold crossing, the drift of the held correction, which at ff_hot moves a 100 nA reading about 4% a second through the sensor's own resistance, and the drift that blk_ota2 shows at ss_cold with a forced offset. The whole-channel wake runs with OTA2's offset forced, which the design review asked for, ran outside CI on an earlier commit and are recorded in the design note "Wake runs with OTA2's offset forced". The datasheet (doc/datasheet.rst) gives the macro's figures for a user.
 
 ## Using it
 
@@ -165,11 +188,11 @@ Other targets:
 |---|---|
 | ip/ | one subcircuit a file, channel.sp, lagless_amp_adc.sp |
 | rtl/ | the controller and its d_cosim wrapper |
-| tb/ | the controller's self-checking bench around a charge-balance model of the channel, its reset test, and logic.py, the logic bench's command |
+| tb/ | the controller's self-checking bench around a charge-balance model of the channel, its reset test, logic.py, the logic bench's command, and gates.py, which runs both on the routed netlist |
 | flow/ | the ORFS configuration, constraints and flow.py, the flow bench's command |
-| benches/ | the ngspice decks, the shared sensor fixture and whole-macro bench (macro_bench.sp), block benches in benches/blocks/, measure.py, which turns what the convert and wake decks print into figures, and noise.py, which weights the `.noise` spectrum by what a frame counts |
-| model/ | the model of a frame's conversion (conversion.py), the model bench's command (bench.py) with its leakage deck, and the long sweep (sweep.py) |
+| benches/ | the ngspice decks, the shared sensor fixture and whole-macro bench (macro_bench.sp), block benches in benches/blocks/, measure.py, which turns what the convert and wake decks print into figures, noise.py, which weights the `.noise` spectrum by what a frame counts, and zero_noise.sp, the auto-zero's frozen noise sample |
+| model/ | the model of a frame's conversion with its Monte Carlo (conversion.py), the model bench's command (bench.py) with its leakage and reset-margin decks, and the long sweep (sweep.py) |
 | layout/ | the klayout.db script that draws the conveyor core, and the renderer of its picture |
 | signoff/ | the configurations, the locked limits copy, and pending (the open items) |
-| tests/ | pytest for the measurement code and the model; tests/cases/ holds our own inputs, tests/faults/ the planted faults |
+| tests/ | pytest for the measurement code and the model; tests/cases/ holds our own inputs (canned logs, and in tests/cases/model one log for each run of the model bench), tests/faults/ the planted faults |
 | doc/ | datasheet.rst, design_review.rst, notes/ (each design failure met, with cause and fix, the noise estimate, the crossing runs and the recorded attempts), plots/ (the datasheet's plot scripts and plot deck) and the committed PNGs |

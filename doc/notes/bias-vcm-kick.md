@@ -13,3 +13,7 @@ The bias block decoupled VCM with 0.3 pF (a 12 um MIM square). The StrongARM pul
 VCM now has 5 pF (a 50 um MIM square). The kick on VCM is then small, and the trip point is set by the kick on VOUT alone: 11.6, 10.2 and 12.4 mV above VCM at tt, ss_cold and ff_hot. OTA1's INN went from 46 to 52 um wide, which lifts the reset level to about 21 mV above VCM, so the margin is 9.2, 9.1 and 10.4 mV (0.53, 0.52 and 0.60 LSB). These figures come from model/reset_level.sp, which joins the integrator and comparator on the bias block's own IB1 and VCM (runs of the working tree before the commit that adds this note, outside CI). The model now takes the margin and its mismatch sigma from that deck at each corner.
 
 With the stiff VCM, a reset of half a clock (the reset of a running frame) brings VOUT back within 0.2 mV of the level after a long reset. With 0.3 pF the two differed by 1.8 mV.
+
+## The divider behind the 5 pF
+
+With the 1 um divider diodes, VCM's 5 pF charged so slowly at wake that VCM was still 2.5 mV short at the first integration clock, and OTA2's zero at ss_cold took 9.03 us against the 9 us of ota2_zero_time (clean-clone CI run of commit bf8fe36, 8.95 us before). The bias block shares its switched top node between the divider and the DUMP clamp's copy, so the clamp, and with it the reference copy's kick on the NREF filter, came up later too. The divider diodes are now 4 um wide. The clamp's copies keep their widths, since the divider's voltages do not change. The zero at ss_cold then reads 8.96 us, and the macro's active current at tt rose from 8.48 to 9.10 uA (clean-clone CI run of commit 0a6d7dc), which a later OTA2 must leave room for.

@@ -80,3 +80,17 @@ No block stopped working at any crossing. The wake bench's first integration clo
 ## Row missed
 
 ota2_zero_time reads 9.47 us at ss_cold_rc_low against 9 us, and 8.95 us at the locked ss_cold. The zero time follows the bias currents, which are lowest with slow transistors at 0 C (ib1 311 nA against 352 nA at tt), and the low passives add 0.5 us to it. What the row protects is the offset left when AZ_N falls, and the default run of the same crossing, which holds 9 us after PD falls, leaves 8.0 uV at WE, inside the 20 uV of the error budget. The crossing stays open in signoff/pending until OTA2's zero is made faster there.
+
+## The blocks changed for the centred count, again at the process crossings
+
+The bias block's VCM got 5 pF and a wider divider, and OTA1's INN a wider device (design note "Bias: the comparator's kick on VCM took a count from every frame"). blk_bias, blk_integrator, blk_ota2 (on the new bias) and model/reset_level.sp (the reset margin that the model takes) therefore ran again at tt and the four process crossings, on commit 0a6d7dc with `signoff sim` on the same kind of scratch configuration, with blk_ota2 also at `thold = 40u` at the two slow crossings. The other blocks and the whole macro did not change and did not run again.
+
+| Crossing | blk_bias | blk_integrator | blk_ota2 | reset_level |
+|---|---|---|---|---|
+| tt | ib1_na 352, ib2_na 177, vcm_err_mv -4.3, twake_us 4.0 | a0_db 89.6, charge_err_pct -0.037, vout_min_v 0.265, vreset_mv 20.8 | zero_us 7.16, park_step_mv 4.59, residual_uv 2.79 | trip_mv 11.7, delta_mv 9.25 |
+| ff_hot_low | ib1_na 393, ib2_na 197, vcm_err_mv -5.7, twake_us 3.4 | a0_db 89.5, charge_err_pct -0.037, vout_min_v 0.136, vreset_mv 22.5 | zero_us 6.05, park_step_mv 2.78, residual_uv 2.69 | trip_mv 11.2, delta_mv 11.63 |
+| ss_hot_low | ib1_na 324, ib2_na 163, vcm_err_mv -3.5, twake_us 5.9 | a0_db 89.5, charge_err_pct -0.034, vout_min_v 0.264, vreset_mv 21.9 | zero_us 7.09 (7.49), park_step_mv 5.77, residual_uv 6.86 (1.15) | trip_mv 10.9, delta_mv 10.86 |
+| ff_hot_rc_high | ib1_na 397, ib2_na 199, vcm_err_mv -7.0, twake_us 3.4 | a0_db 90.0, charge_err_pct -0.044, vout_min_v 0.365, vreset_mv 22.4 | zero_us 6.88, park_step_mv 4.85, residual_uv 15.3 | trip_mv 12.9, delta_mv 9.98 |
+| ss_cold_rc_low | ib1_na 311, ib2_na 156, vcm_err_mv -2.1, twake_us 5.6 | a0_db 89.1, charge_err_pct -0.031, vout_min_v 0.150, vreset_mv 19.6 | zero_us 8.45 (9.25), park_step_mv 7.25, residual_uv 3.83 (1.02) | trip_mv 9.0, delta_mv 10.51 |
+
+The reset margin stays between 9.3 and 11.6 mV (0.53 to 0.66 LSB), so the first decision is known at every crossing. The bias block now takes 3.4 to 5.9 us to settle after PD falls (twake_us, 1.4 us at tt before), because VCM charges 5 pF, which is still well inside the 16 us before the first integration clock. OTA2's zero at ss_cold_rc_low and `thold = 40u` reads 9.25 us against the 9 us of ota2_zero_time (9.47 us before), with 3.8 uV left at WE at the default hold, and stays in signoff/pending as crossing_zero_time. ff_hot_rc_high leaves 15.3 uV at the default hold, under the 20 uV of ota2_zero_residual.
