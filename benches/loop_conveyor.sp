@@ -49,17 +49,20 @@ ii 0 gate_amp dc 0 ac 0
 xcore avdd 0 we gate sum dump mod dem conveyor_core
 
 * held correction
-* Once held, NG has no DC path, and an operating point left to the switch leakage
-* parks it near ground with the nulling pair fully steered (WE 5 mV off VWE). The
+* Once held, NG and NGR have no DC path, and an operating point left to the switch
+* leakage parks them wherever that leakage balances, with the correction lost. The
 * control block first solves the auto-zero state, as the circuit has it before the
-* hold, then pins NG at that level through lhold, which is a short at DC and open
-* in the AC runs.
+* hold, then pins NG and NGR at those levels through lhold and lholdr, which are shorts
+* at DC and open in the AC runs.
 vhold hold_src 0 0
 rhold hold_src hold_mid 1e15
 lhold hold_mid xamp.xota.ng 1e12
+vholdr holdr_src 0 0
+rholdr holdr_src holdr_mid 1e15
+lholdr holdr_mid xamp.xota.ngr 1e12
 
 .control
-save v(we) v(vwe) v(sum) v(gate_amp) v(xamp.xota.ng) i(vi)
+save v(we) v(vwe) v(sum) v(gate_amp) v(xamp.xota.ng) v(xamp.xota.ngr) i(vi)
 
 * auto-zero state: tie closed, Mf parked, OTA2's output on its storage
 alter vaz dc = 0
@@ -67,11 +70,14 @@ alter vrun dc = 0
 alter vtie dc = 0
 op
 let ng_held = v(xamp.xota.ng)
+let ngr_held = v(xamp.xota.ngr)
 echo "ng_held = $&ng_held"
 
 * converting with the correction held
 alter vhold dc = $&ng_held
 alter rhold = 1
+alter vholdr dc = $&ngr_held
+alter rholdr = 1
 alter vaz dc = $&vdd_cs
 alter vrun dc = $&vdd_cs
 alter vtie dc = $&vdd_cs

@@ -54,10 +54,13 @@ xamp avdd 0 we vwe gate ib2 run tie_n weak az_n zero_n pd park1 park2 park3 conv
 xcore avdd 0 we gate sum dump mod dem conveyor_core
 
 * held correction, pinned at its auto-zero level as in the loop bench
-* NG has no DC path once held. lhold is a short at DC and open in .noise.
+* NG and NGR have no DC path once held. lhold and lholdr are shorts at DC and open in .noise.
 vhold hold_src 0 0
 rhold hold_src hold_mid 1e15
 lhold hold_mid xamp.xota.ng 1e12
+vholdr holdr_src 0 0
+rholdr holdr_src holdr_mid 1e15
+lholdr holdr_mid xamp.xota.ngr 1e12
 
 .control
 * auto-zero state, then converting with the correction held
@@ -66,8 +69,11 @@ alter vrun dc = 0
 alter vtie dc = 0
 op
 let ng_held = v(xamp.xota.ng)
+let ngr_held = v(xamp.xota.ngr)
 alter vhold dc = $&ng_held
 alter rhold = 1
+alter vholdr dc = $&ngr_held
+alter rholdr = 1
 alter vaz dc = $&vdd_cs
 alter vrun dc = $&vdd_cs
 alter vtie dc = $&vdd_cs

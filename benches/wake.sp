@@ -29,12 +29,14 @@ wake: power-down with current flowing, wake, one or two frames, the next cut sho
 .param t_pd_high={pd_width > 0 ? t_pd_fall - pd_width : 0}
 .param pd_initial={pd_width > 0 ? 0 : dvdd}
 
-* OTA2's storage node at the start: storage_rail 0 or 1 presets it to VSS or AVDD. Left
-* at -1 it starts on VWE, which is where the power-down short holds it anyway. The preset
-* fights the short while the operating point is solved, which leaves the sensor's double
-* layer a few hundred microvolts off, so those runs power down for longer (t_pd_fall).
+* OTA2's storage node and nulling reference at the start: storage_rail 0 or 1 presets both
+* to VSS or AVDD. Left at -1 they start on VWE, which is where the power-down shorts hold
+* them anyway. The preset fights the shorts while the operating point is solved, which
+* leaves the sensor's double layer a few hundred microvolts off, so those runs power down
+* for longer (t_pd_fall).
 .param storage_rail=-1
 .ic v(xdut.xch.xamp.xota.caz)={storage_rail < 0 ? 0.5 : storage_rail*vdd}
++ v(xdut.xch.xamp.xota.ngr)={storage_rail < 0 ? 0.5 : storage_rail*vdd}
 
 * power-down with current flowing, wake, and PD again a few clocks into the third frame
 vpd pd_src 0 pwl({t_pd_high} {pd_initial} {t_pd_high+5n} {dvdd} {t_pd_fall} {dvdd} {t_pd_fall+5n} 0 {t_pd_rise} 0 {t_pd_rise+5n} {dvdd})

@@ -68,9 +68,10 @@ itest 0 we dc 0
 
 .control
 * Held voltage. Once AZ_N rises no current flows in the zero resistor, so NG settles onto
-* CAZ (10 pF against a few fF on NG), and what stays held is v(CAZ, VWE). NG's own share
-* across the resistor (its thermal noise and the auxiliary pair's current noise through it)
-* leaves with the current, so v(NG, VWE) is printed only beside it.
+* CAZ (15 pF against a few fF on NG), and what stays held is v(CAZ, NGR): the storage
+* capacitor against the nulling reference, which holds its own sample of VWE. NG's own
+* share across the resistor (its thermal noise and the auxiliary pair's current noise
+* through it) leaves with the current, so v(NG, NGR) is printed only beside it.
 
 * nulling ratio: two operating points with the tie's drop as a known input offset
 * OTA2's inputs are WE and VWE themselves, so the offset is read, not assumed.
@@ -78,12 +79,12 @@ alter itest dc = $&itest_cs
 op
 set first_point = $curplot
 let in_a = v(we) - v(vwe)
-let held_a = v(xamp.xota.caz) - v(vwe)
+let held_a = v(xamp.xota.caz) - v(xamp.xota.ngr)
 let itest_b = -itest_cs
 alter itest dc = $&itest_b
 op
 let in_b = v(we) - v(vwe)
-let held_b = v(xamp.xota.caz) - v(vwe)
+let held_b = v(xamp.xota.caz) - v(xamp.xota.ngr)
 let null_ratio = abs(({$first_point}.held_a - held_b)/({$first_point}.in_a - in_b))
 let tie_offset_uv = ({$first_point}.in_a - in_b)/2*1e6
 echo "tie_offset_uv = $&tie_offset_uv"
@@ -94,19 +95,19 @@ alter itest dc = 0
 * held-voltage noise over nested bands, to show where the integral stops growing
 * Each run makes plots of its own, so each total is printed at once.
 * KLU must stay off, because it breaks .noise.
-noise v(xamp.xota.caz, vwe) vdd dec 20 1 1meg
+noise v(xamp.xota.caz, xamp.xota.ngr) vdd dec 20 1 1meg
 let held_1meg_uv = onoise_total*1e6
 echo "held_1meg_uv = $&held_1meg_uv"
-noise v(xamp.xota.caz, vwe) vdd dec 20 1 10meg
+noise v(xamp.xota.caz, xamp.xota.ngr) vdd dec 20 1 10meg
 let held_10meg_uv = onoise_total*1e6
 echo "held_10meg_uv = $&held_10meg_uv"
-noise v(xamp.xota.caz, vwe) vdd dec 20 1k 100meg
+noise v(xamp.xota.caz, xamp.xota.ngr) vdd dec 20 1k 100meg
 let held_above_1k_uv = onoise_total*1e6
 echo "held_above_1k_uv = $&held_above_1k_uv"
-noise v(xamp.xota.ng, vwe) vdd dec 20 1 100meg
+noise v(xamp.xota.ng, xamp.xota.ngr) vdd dec 20 1 100meg
 let ng_noise_uv = onoise_total*1e6
 echo "ng_noise_uv = $&ng_noise_uv"
-noise v(xamp.xota.caz, vwe) vdd dec 20 1 100meg
+noise v(xamp.xota.caz, xamp.xota.ngr) vdd dec 20 1 100meg
 let held_noise_uv = onoise_total*1e6
 echo "held_noise_uv = $&held_noise_uv"
 

@@ -205,9 +205,11 @@ runs, R15 to R21 from that reading.
        storage node's leakage over gm, about 0.5 V/s at WE for a 1 us zero.
      - breaks rows
      - The auxiliary pair takes the loop's speed, so the storage capacitor (15 pF) and the
-       nulling ratio (24 to 37) can be large. The nulling pair's range is about 3 mV at WE.
-     - ota2_drift (one second at ff_hot) and ota2_zero_residual (+2 and -2 mV forced) in
-       blk_ota2.
+       nulling ratio (24 to 37) can be large. The correction is held against a matched
+       reference whose junctions leak alike, and both walk up, so a correction held for any
+       time ends at none, with WE at OTA2's raw offset.
+     - ota2_drift (one second at ff_hot), we_held_at_rail (both held nodes at AVDD, 10 uA,
+       every corner) and ota2_zero_residual (+2 and -2 mV forced) in blk_ota2.
    * - R18
      - WE's noise at 100 nA was in no budget: a 30 nV/rtHz OTA2 over the 100 nA loop's band
        gives 0.8 to 1.4% of a frame.

@@ -42,11 +42,12 @@ xi1b F1 VWE TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=12
 
 * nulling pair, 44 nA in weak inversion, like the main pair
 * Its gm then follows the bias current as the main pair's does, so a slow drift of IB2
-* after wake does not move the held correction. Full steering moves the input by about
-* 3 mV, which bounds how far a drifting correction can take WE.
+* after wake does not move the held correction. The correction is NG against NGR, a
+* second held node matched to the storage node (below). Full steering moves the input by
+* 8 to 11 mV; the matched hold, not the pair's range, bounds where a held correction ends.
 xtn TN IB2 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xna F1 NG TN TN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb F2 VWE TN TN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb F2 NGR TN TN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * folding sinks, about 0.95 uA, 90 um2 each and W/L 1/22 for offset
 xs1a F1 NB S1A VSS sky130_fd_pr__nfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -131,7 +132,7 @@ xh1 AO AZ HM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 
 xh2 HM AZ NG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xh3 HM AZ_N VWE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* storage: 10 pF on VWE behind a 70 kohm zero resistor
+* storage: 15 pF (tt) on VWE behind a 70 kohm zero resistor
 * The resistor puts the zero of the auto-zero loop near 1.5e6 rad/s, below its
 * crossover.
 xrz NG CAZ VSS sky130_fd_pr__res_high_po_0p35 l=72
@@ -140,6 +141,24 @@ xcaz CAZ VWE sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 * CAZ shorted to the nulling reference until ZERO_N rises
 xcs CAZ ZERO VWE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* nulling reference NGR, held on VWE with the correction and left floating beside it
+* Once AZ_N rises, NG and NGR have no DC path and their junctions leak. NGR carries the
+* same switches, capacitor and leak device as NG, so both walk together and the
+* difference, the correction, stays. Its own kT/C (17 uV) is under 1 uV at WE.
+xr2 NGR AZ VWE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrs NGR ZERO VWE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcazr NGR VWE sky130_fd_pr__cap_mim_m3_1 w=87 l=87
+
+* leak devices, P+ diffusions in an N-well on AVDD (gate, source and drain on the node, so
+* junctions only), W = 4 for about four times the leakage of the node's NMOS junctions at
+* every corner, so that both nodes walk up, about 30 mV/s at ff_hot. Walking down, the
+* nulling pair's gates would reach its drains' level (F1 and F2, near 0.6 V), and the pair
+* in triode would short F1 to F2. Walking up, it stays in saturation until its tail leaves
+* it and then steers less and less, so a correction held however long the channel stays
+* awake ends at none, and WE at OTA2's raw offset.
+xlk NG NG NG AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlkr NGR NGR NGR AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * output switch, closed once the correction is held
 xson OUT AZ_N GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsop OUT AZ GATE AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -147,6 +166,7 @@ xsop OUT AZ GATE AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 * wire load estimates
 cw_out OUT VSS 5f
 cw_ng NG VSS 5f
+cw_ngr NGR VSS 5f
 cw_f1 F1 VSS 5f
 cw_f2 F2 VSS 5f
 

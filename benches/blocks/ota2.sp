@@ -4,6 +4,9 @@ OTA2 block: auto-zero with its raw offset forced to +vforce and -vforce, through
 .param iin=100n
 .param vforce=2m
 
+* range of the coming frame, which sets Mf's park level as the controller does (1: 100 nA)
+.param m=1
+
 * Edges as the controller gives them at the worst phase: ZERO_N as PD falls, the hold
 * half a clock before edge 6, 9 us after PD falls, and the hand-over on edge 6, the weak
 * tie open at edge 8, and the bias block's filter held from PD falling to edge 8. thold
@@ -15,6 +18,16 @@ OTA2 block: auto-zero with its raw offset forced to +vforce and -vforce, through
 .param tweak={thand+4u}
 .param tstop={thand+90u}
 .param tmax=200n
+
+* Held correction where the leakage takes it. Once AZ_N rises the storage node NG and the
+* nulling reference NGR have no DC path, and their junctions draw both towards AVDD for as
+* long as the channel stays awake. trail > 0 takes both to the rail, AVDD (force_rail 1) or
+* VSS (0), at trail and holds them there, so that the last 20 us show WE with the
+* correction at the end of that walk.
+.param trail=0
+.param force_rail=1
+.param rail={force_rail*vdd}
+.param tforce={trail > 0 ? trail : 2*tstop}
 
 * ngspice puts gmin (1e-12 S) across every junction, which alone would drain the held
 * correction by about 1 pA at ff_hot, several times the kit's own leakage there. The drift
@@ -32,6 +45,7 @@ OTA2 block: auto-zero with its raw offset forced to +vforce and -vforce, through
 .csparam tstop={tstop}
 .csparam vforce={vforce}
 .csparam tmax={tmax}
+.csparam trail={trail}
 
 vdd avdd 0 {vdd}
 vsum sum 0 {vdd/2}
@@ -53,13 +67,19 @@ xd5 weak weak_src pin_driver
 xd6 mod mod_src pin_driver
 xd7 dem dem_src pin_driver
 xd8 hold hold_src pin_driver
+vpark1 park1_src 0 {vdd*park1_of(m)}
+vpark2 park2_src 0 {vdd*park2_of(m)}
+vpark3 park3_src 0 {vdd*park3_of(m)}
+xd9 park1 park1_src pin_driver
+xd10 park2 park2_src pin_driver
+xd11 park3 park3_src pin_driver
 
 * Each copy is conveyor_amp as its file joins it, with a source in series with OTA2's WE
 * input. The auto-zero must cancel it like a real offset of that size.
-.subckt forced_conveyor avdd avdd_amp we vwe run tie_n weak az_n zero_n pd hold mod dem sum vforce=0
+.subckt forced_conveyor avdd avdd_amp we vwe run tie_n weak az_n zero_n pd hold mod dem sum park1 park2 park3 vforce=0
 vforce we_ota we {vforce}
 xota avdd_amp 0 vwe we_ota gate pk ib2 az_n zero_n pd ota2
-xpark avdd_amp 0 we gate pk ib2 run 0 0 0 conveyor_park
+xpark avdd_amp 0 we gate pk ib2 run park1 park2 park3 conveyor_park
 xties avdd_amp 0 we vwe tie_n weak conveyor_ties
 cw_gate gate 0 5f
 xcore avdd 0 we gate sum dump mod dem conveyor_core
@@ -72,10 +92,18 @@ xl1 ib1 ib1 avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.5
 xs_a we_a far_a sensor iin={iin}
 xv_a vwe_a far_a vwe_source
 vamp avdd avdd_a 0
-xc_a avdd avdd_a we_a vwe_a run run weak az_n zero_n pd hold mod dem sum forced_conveyor vforce={vforce}
+xc_a avdd avdd_a we_a vwe_a run run weak az_n zero_n pd hold mod dem sum park1 park2 park3 forced_conveyor vforce={vforce}
 xs_b we_b far_b sensor iin={iin}
 xv_b vwe_b far_b vwe_source
-xc_b avdd avdd we_b vwe_b run run weak az_n zero_n pd hold mod dem sum forced_conveyor vforce={-vforce}
+xc_b avdd avdd we_b vwe_b run run weak az_n zero_n pd hold mod dem sum park1 park2 park3 forced_conveyor vforce={-vforce}
+
+* the storage node of each copy taken to rail from tforce on, through 10 kohm; before that
+* the sources carry no current at all
+vforce_on force_on 0 pwl(0 0 {tforce} 0 {tforce+1u} 1)
+bforce_a xc_a.xota.ng 0 i = v(force_on)*(v(xc_a.xota.ng) - {rail})*1e-4
+bforce_b xc_b.xota.ng 0 i = v(force_on)*(v(xc_b.xota.ng) - {rail})*1e-4
+bforce_ar xc_a.xota.ngr 0 i = v(force_on)*(v(xc_a.xota.ngr) - {rail})*1e-4
+bforce_br xc_b.xota.ngr 0 i = v(force_on)*(v(xc_b.xota.ngr) - {rail})*1e-4
 
 .control
 save v(we_a) v(vwe_a) v(we_b) v(vwe_b) v(xc_a.xota.ng) v(xc_b.xota.ng) v(xc_a.xota.out) v(xc_a.pk) v(xc_b.xota.out) v(xc_b.pk) i(vamp)
@@ -133,6 +161,18 @@ let residual_uv = max(abs(residual_a_uv), abs(residual_b_uv))
 echo "residual_a_uv = $&residual_a_uv"
 echo "residual_b_uv = $&residual_b_uv"
 echo "residual_uv = $&residual_uv"
+
+* WE with the held correction at the rail, over the last 20 us
+if trail > 0
+meas tran rail_a avg dev_a from=$&settled to=$&tstop
+meas tran rail_b avg dev_b from=$&settled to=$&tstop
+let rail_a_mv = rail_a*1e3
+let rail_b_mv = rail_b*1e3
+let rail_dev_mv = max(abs(rail_a_mv), abs(rail_b_mv))
+echo "rail_a_mv = $&rail_a_mv"
+echo "rail_b_mv = $&rail_b_mv"
+echo "rail_dev_mv = $&rail_dev_mv"
+end
 
 else
 

@@ -26,7 +26,7 @@ The technique follows H. Li, S. Boling and A. J. Mason, "Power Efficient Instrum
 
 | Block | File | Contents |
 |---|---|---|
-| conveyor_amp | ip/conveyor_amp.sp | OTA2, a folded cascode with an lvt input pair, auto-zeroed at every wake through a weak-inversion nulling pair and a 15 pF MIM storage capacitor that a small auxiliary pair charges; Mf's park while RUN is low, at a level set by the frame's range; strong and weak ties from WE to VWE |
+| conveyor_amp | ip/conveyor_amp.sp | OTA2, a folded cascode with an lvt input pair, auto-zeroed at every wake through a weak-inversion nulling pair, a 15 pF MIM storage capacitor that a small auxiliary pair charges and a matched held reference beside it, so that a held correction cannot leak to a rail; Mf's park while RUN is low, at a level set by the frame's range; strong and weak ties from WE to VWE |
 | conveyor_core | ip/conveyor_core.sp | Mf, the 1:1 lvt mirror with its halves swapped under DEM, the MOD steering pair with dummies |
 | integrator | ip/integrator.sp | OTA1 (two-stage Miller), Cf of 40 pF in cap_mim_m3_1, reset switch |
 | comparator | ip/comparator.sp | clocked StrongARM, SR latch, clock gate |
@@ -54,7 +54,7 @@ ip/channel.sp joins the six analog blocks. ip/lagless_amp_adc.sp adds the contro
 
 ## Power-down and wake
 
-In power-down every bias and both current copies are off, the strong tie holds WE at VWE (the sensor current flows into the VWE line), OTA2's output is parted from Mf's gate and its storage capacitor is shorted. The wake is the auto-zero: OTA2 starts with the tie still closed, so its inputs see exactly the WE and VWE that the tie holds, and the auxiliary pair charges the storage capacitor until OTA2's output sits at Mf's parked gate voltage. When the conveyor takes over there is then almost nothing left for WE to step by.
+In power-down every bias and both current copies are off, the strong tie holds WE at VWE (the sensor current flows into the VWE line), OTA2's output is parted from Mf's gate and its storage capacitor and the held reference beside it are shorted to VWE. The wake is the auto-zero: OTA2 starts with the tie still closed, so its inputs see exactly the WE and VWE that the tie holds, and the auxiliary pair charges the storage capacitor until OTA2's output sits at Mf's parked gate voltage. When the conveyor takes over there is then almost nothing left for WE to step by.
 
 Edges are rising CLK edges counted from PD falling, so edge k comes (k − 1)·2 to k·2 us after it.
 
@@ -145,7 +145,8 @@ The project's own rows hold the blocks to the error budget:
 | Offset left at WE after auto-zero, OTA2's offset forced to +2 and -2 mV | 20 uV | 3.22 uV | tt | schematic | met |
 | OTA2's output against the park voltage as the correction is held | 25 mV | 5.25 mV | ss_cold | schematic | met |
 | PD falling to a zero settled within 5 uV | 9 us | 8.96 us | ss_cold | schematic | met |
-| Drift of the held correction at WE over a second awake | 1 mV/s | 0.42 mV/s | ff_hot | schematic | met |
+| Drift of the held correction at WE over a second awake | 1 mV/s | 0.070 mV/s | ff_hot | schematic | met |
+| WE against VWE at 10 uA with the held correction where its leakage takes it, OTA2's offset forced to +2 and -2 mV | 5 mV | 2.05 mV | ss_cold | schematic | met |
 | Wake time with the storage node preset to either rail, 100 nA | 20 us | 16.7 us | tt | extracted core | met |
 | Wake time after a PD pulse shorter than a clock, 100 nA | 20 us | 16.7 us | tt | extracted core | met |
 | Error of the second frame after a wake, 10 uA, M = 32 | 1.5 % | 0.15 % | tt | extracted core | met |
@@ -162,7 +163,7 @@ The charge at 10 uA misses its budget of 2.5 pC by about 0.6 pC. In power-down t
 
 Outside CI, every block bench ran once at the crossings that the specification's ranges allow (slow and fast transistors, hot, at 1.7 V, passives against transistors, and AVDD 0.2 V above and below DVDD), on commit d450300, and the blocks that this change altered (bias, integrator and the reset margin behind them, and OTA2's zero on the new bias) ran again at the four process crossings on commit 0a6d7dc (design note "Crossings of the specification's range"). No block stopped working. Every row held except OTA2's zero time at slow transistors, 0 C, 1.7 V and low passives, which reads 9.25 us against 9 us on the new bias (9.47 us on commit d450300) while the offset left at the earliest hold stays at 3.8 uV. The reset margin lies between 9.3 and 11.6 mV at every crossing, so the first decision stays known.
 
-The open items, each with its reason, are in signoff/pending: the rows above that stand as out of reach, the noise and the frozen sample against their budgets, the zero time at the cold crossing, the drift of the held correction, which at ff_hot moves a 100 nA reading about 4% a second through the sensor's own resistance, and the drift that blk_ota2 shows at ss_cold with a forced offset. The whole-channel wake runs with OTA2's offset forced, which the design review asked for, ran outside CI on an earlier commit and are recorded in the design note "Wake runs with OTA2's offset forced". The datasheet (doc/datasheet.rst) gives the macro's figures for a user.
+The open items, each with its reason, are in signoff/pending: the rows above that stand as out of reach, the noise and the frozen sample against their budgets, the zero time at the cold crossing, the drift of the held correction, which at ff_hot moves a 100 nA reading about 0.7% a second through the sensor's own resistance and, once the correction has gone after about 30 s awake at 70 C, leaves WE at OTA2's own offset (within 5 mV however long the channel stays awake; datasheet, "While awake"), and the drift that blk_ota2 shows at ss_cold with a forced offset. The whole-channel wake runs with OTA2's offset forced, which the design review asked for, ran outside CI on an earlier commit and are recorded in the design note "Wake runs with OTA2's offset forced". The datasheet (doc/datasheet.rst) gives the macro's figures for a user.
 
 ## Using it
 
