@@ -21,9 +21,10 @@ vfar far 0 0.5
 .ends
 
 * reference current into IREF from the system's own supply
-.subckt iref_source iref
-vsup sup 0 1.8
-iref sup iref 350n
+* tramp > 0 brings the supply and the current up from zero over tramp, as at power-up.
+.subckt iref_source iref tramp=0
+vsup sup 0 pwl(0 {tramp > 0 ? 0 : 1.8} {max(tramp, 1n)} 1.8)
+iref sup iref pwl(0 {tramp > 0 ? 0 : 350n} {max(tramp, 1n)} 350n)
 rpar sup iref 1g
 cpar iref 0 0.5p
 .ends

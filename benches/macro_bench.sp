@@ -16,15 +16,17 @@
 .param mbit1={floor(mcode/2) - 2*floor(mcode/4)}
 .param mbit2={floor(mcode/4)}
 
-* supplies
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* supplies, and with ramp > 0 both supplies and IREF come up from zero over ramp, as at
+* power-up (the deck then starts its transient from zero, without an operating point)
+.param ramp=0
+vavdd avdd 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1n)} {vdd})
+vdvdd dvdd 0 pwl(0 {ramp > 0 ? 0 : dvdd} {max(ramp, 1n)} {dvdd})
 
 * sensor on WE, bias and reference from the system
 vwe_meter we_pin we 0
 xsensor we far sensor iin={iin}
 xvwe vwe far vwe_source
-xiref iref iref_source
+xiref iref iref_source tramp={ramp}
 
 * host logic
 vclk clk_src 0 pulse(0 {dvdd} 1u 5n 5n {tclk/2-5n} {tclk})

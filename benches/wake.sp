@@ -27,25 +27,36 @@ wake: power-down with current flowing, wake, one or two frames, the next cut sho
 * short PD pulse: with pd_width > 0, PD is low from the start and high for pd_width before t_pd_fall
 .param pd_width=0
 .param t_pd_high={pd_width > 0 ? t_pd_fall - pd_width : 0}
-.param pd_initial={pd_width > 0 ? 0 : dvdd}
+.param pd_initial={pd_width > 0 || ramp > 0 ? 0 : dvdd}
+
+* power-up: with ramp > 0 (macro_bench) AVDD, DVDD and IREF rise from zero over ramp from
+* the start, every node starts at zero, and PD, high from the start, rises with DVDD and
+* falls at t_pd_fall, so the macro has been in power-down for t_pd_fall - ramp after the
+* supplies came into range. RESET_N rises at t_reset_rise as in every macro run.
+.param t_pd_up={t_pd_high + (ramp > 0 ? ramp : 5n)}
+.csparam ramp_cs={ramp}
 
 * OTA2's storage node and nulling reference at the start: storage_rail 0 or 1 presets both
 * to VSS or AVDD. Left at -1 they start on VWE, which is where the power-down shorts hold
-* them anyway. The preset fights the shorts while the operating point is solved, which
+* them anyway, or at zero with every other node in a power-up run. The preset fights the shorts while the operating point is solved, which
 * leaves the sensor's double layer a few hundred microvolts off, so those runs power down
 * for longer (t_pd_fall).
 .param storage_rail=-1
-.ic v(xdut.xch.xamp.xota.caz)={storage_rail < 0 ? 0.5 : storage_rail*vdd}
-+ v(xdut.xch.xamp.xota.ngr)={storage_rail < 0 ? 0.5 : storage_rail*vdd}
+.ic v(xdut.xch.xamp.xota.caz)={storage_rail >= 0 ? storage_rail*vdd : ramp > 0 ? 0 : 0.5}
++ v(xdut.xch.xamp.xota.ngr)={storage_rail >= 0 ? storage_rail*vdd : ramp > 0 ? 0 : 0.5}
 
 * power-down with current flowing, wake, and PD again a few clocks into the third frame
-vpd pd_src 0 pwl({t_pd_high} {pd_initial} {t_pd_high+5n} {dvdd} {t_pd_fall} {dvdd} {t_pd_fall+5n} 0 {t_pd_rise} 0 {t_pd_rise+5n} {dvdd})
+vpd pd_src 0 pwl({t_pd_high} {pd_initial} {t_pd_up} {dvdd} {t_pd_fall} {dvdd} {t_pd_fall+5n} 0 {t_pd_rise} 0 {t_pd_rise+5n} {dvdd})
 bdeviation deviation 0 v=v(we)-v(far)
 
 .control
 save v(far) v(xsensor.x)
 save i(vwe_meter) i(vavdd) v(deviation) v(ready) v(xdut.int_rst_n) v(xdut.weak) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(r0) v(r1) v(r2)
+if ramp_cs > 0
+tran 200n $&tstop uic
+else
 tran 200n $&tstop
+end
 meas tran dev_max max v(deviation) from=1u to=$&tstop
 meas tran dev_min min v(deviation) from=1u to=$&tstop
 let pd_from = 10u

@@ -245,10 +245,12 @@ runs, R15 to R21 from that reading.
      - Found while the datasheet was written: the drift budget of the held correction (1 mV/s
        at WE) counted only the current through the double layer. An offset of WE also drives
        current through the sensor's own resistance, 10 nA per mV in the Randles cell, so at
-       the 0.42 mV/s measured at ff_hot a 100 nA reading moves about 4% a second awake.
+       the 0.070 mV/s measured at ff_hot a 100 nA reading moves about 0.7% a second awake,
+       and by 7% for each 0.72 mV of OTA2's offset once the correction has gone (about 30 s
+       at 70 C).
      - costs the host
-     - None in this design. The datasheet tells the host to pulse PD between readings at low
-       current, and the item stands in signoff/pending.
+     - None in this design. The datasheet tells the host to pulse PD at least every 20 s when
+       it reads low currents hot, and the item stands in signoff/pending.
      - ota2_drift (one second at ff_hot only); signoff/pending (drift_low_current).
 
 Review of the built specification and of the noise revision
@@ -258,7 +260,8 @@ Once the whole specification was built, its netlists, layout script, controller,
 measurement code were read, and the figures behind the noise were run again. The noise proved
 to be the largest gap between what the rows showed and what a reading does, and the plan was
 revised with two loop bands, a quiet OTA2 and an averaged auto-zero. R23 to R36 come from that
-reading, R37 to R41 from one more reviewer who worked the revision by arithmetic. The quiet
+reading, R37 to R41 from one more reviewer who worked the revision by arithmetic, and R42
+from a run of the first wake after power-up. The quiet
 OTA2, the fine auto-zero phase, the mirror swapped with its cascodes and the frame band are not
 built yet, so the cases that they answer are not covered yet.
 
@@ -417,3 +420,9 @@ built yet, so the cases that they answer are not covered yet.
        is vectorised across its frames.
      - model_range (first frames) and worst_later_err_pct (later frames); the model bench's
        run time in CI.
+   * - R42
+     - The NREF filter charges from IREF alone and BIAS_HOLD cuts it off at PD falling, so a
+       wake soon after power-up ran its first frame on low biases (8 to 11% at tt).
+     - costs the host
+     - PD or RESET_N held through the supply ramp and 200 us after, in the documents.
+     - wake_after_powerup (every corner).
