@@ -16,7 +16,8 @@ incremental sigma-delta converter, and for the other M - 1 clocks to a dump line
 
 with no trim, and neither the integrating capacitor nor the clock period enters the result. The
 macro converts 100 nA to 10 uA from 1.7 to 1.9 V between 0 and 70 C on a 500 kHz clock. It
-wakes from power-down in 16.7 us, so the host can duty-cycle it, and in the noiseless
+wakes from power-down in 16.7 us, so the host can duty-cycle it (after power-up, once PD has
+been held for 200 us), and in the noiseless
 transistor runs the first frame after a wake already meets its error limit. The conveyor's
 noise, which those runs cannot show, widens a first frame at 100 nA to 12.1 to 16.2% at
 3 sigma and later frames to 9.4% (the model, below). Every figure comes from the signoff run in
@@ -81,7 +82,9 @@ Pins
      - 500 kHz, 50% duty.
    * - PD
      - in
-     - Power-down, active high, asynchronous. N and RANGE are kept.
+     - Power-down, active high, asynchronous. N and RANGE are kept. Hold high (or RESET_N
+       low) while AVDD, DVDD and IREF rise and for at least 200 us after they are within
+       range.
    * - RESET_N
      - in
      - Reset, active low, asynchronous. Powers the analog blocks down as PD does, holds the
@@ -178,10 +181,19 @@ RESET_N goes through the same sequence.
    * - edge 8
      - The weak tie opens. Reset clock of the first frame.
    * - edge 9
-     - First integration clock, 16 to 18 us after PD falls.
+     - First integration clock, 16 to 18 us after PD falls (after power-up, see below).
    * - 256 clocks later
      - The next frame's reset clock. N and RANGE of the frame change at its end, and READY
        rises half a clock later.
+
+**After power-up** the wake time of 16.7 us holds only once PD has been held high (or RESET_N
+low) while AVDD, DVDD and IREF rise and for at least 200 us after they are within range, because
+the bias block's NREF filter charges from IREF alone. A wake sooner than that, or PD low while
+the supplies rise, gives a first frame that fails its error row: at tt, 10 uA and M = 32 it read
+8.2% off 20 us after the supplies began to rise, 10.5% at 50 us, and N = 256 against 228.6 with
+PD low. From 200 us the first frame reads within 0.29% at every corner and at the process
+crossings run (wake bench's power-up runs on commit 1cd145c, listed in its commit message; the
+row wake_after_powerup holds it at every corner).
 
 Frames then follow back to back, 514 us each. PD or RESET_N asserted at any time before the
 middle of the reset clock that follows a frame aborts that frame without READY, and N and RANGE
@@ -285,6 +297,11 @@ controller through the kit's OpenROAD flow for sky130hd.
      - 20 us
      - 16.7 us
      - every corner and current
+     - extracted core
+   * - Wake time after power-up, PD high through the supply ramp and 198.3 us after, 10 uA
+     - 20 us
+     - 16.7 us
+     - every corner
      - extracted core
    * - AVDD current in power-down, by PD or by RESET_N
      - 100 nA

@@ -45,7 +45,7 @@ ip/channel.sp joins the six analog blocks. ip/lagless_amp_adc.sp adds the contro
 | VWE | analog in | WE bias from the system, 0.5 V nominal, at most 5 Ohm of source resistance; takes the sensor current in power-down |
 | IREF | analog in | 350 nA into the pin from the system's reference, present whenever AVDD is |
 | CLK | in | 500 kHz, 50% duty |
-| PD | in | power-down, active high, asynchronous; N and RANGE are kept |
+| PD | in | power-down, active high, asynchronous; N and RANGE are kept; hold high (or RESET_N low) while AVDD, DVDD and IREF rise and for at least 200 us after they are within range |
 | RESET_N | in | reset, active low, asynchronous; forces power-down and clears N and RANGE |
 | M0 to M2 | in | log2 of M, 0 to 5 (6 and 7 act as 5) |
 | N0 to N8 | out | count of the last frame, 0 to 256 |
@@ -65,6 +65,8 @@ Edges are rising CLK edges counted from PD falling, so edge k comes (k − 1)·2
 | edge 6 | hand-over: RUN rises, the park lets go, the strong tie opens and the weak tie closes |
 | edge 8 | the weak tie opens and BIAS_HOLD falls; reset clock of the first frame |
 | edge 9 | first integration clock, 16 to 18 us after PD falls |
+
+The wake takes 16.7 us from PD falling to the first integration clock once the macro has been powered down for long enough after power-up: PD must be held high (or RESET_N low) while AVDD, DVDD and IREF rise and for at least 200 us after they are within range, because the bias block's NREF filter charges from IREF alone. The wake time holds from then on; a wake sooner than that, or PD low while the supplies rise, gives a first frame that fails its error row (at tt, 10 uA and M = 32: 8.2% off 20 us after the supplies began to rise, 10.5% at 50 us, and N = 256 against 228.6 with PD low; from 200 us the first frame reads 0.29% at tt and within 0.29% at every corner). These figures come from the wake bench's power-up runs on commit 1cd145c, listed in its commit message, and the row wake_after_powerup holds them at every corner.
 
 RESET_N powers the analog blocks down as PD does (the channel's power-down input is PD or not RESET_N, through a kit OR gate from the pins) and goes through the same sequence, so the convert bench, which starts from RESET_N, sees the same auto-zero and hand-over as a wake. The design notes in doc/notes/ give the reasons for each step and what went wrong before it (the hand-over at edge 6 because OTA2's zero needs up to 9 us at ss_cold, the park level by range because the double layer's charge at 10 uA depends on it).
 
@@ -150,6 +152,7 @@ The project's own rows hold the blocks to the error budget:
 | Wake time with the storage node preset to either rail, 100 nA | 20 us | 16.7 us | tt | extracted core | met |
 | Wake time after a PD pulse shorter than a clock, 100 nA | 20 us | 16.7 us | tt | extracted core | met |
 | Error of the second frame after a wake, 10 uA, M = 32 | 1.5 % | 0.15 % | tt | extracted core | met |
+| Wake time after power-up, PD high through the supply ramp and 198.3 us after, 10 uA, M = 32 | 20 us | 16.7 us | every corner | extracted core | met |
 | Double layer's charge at the first integration clock, 10 uA, M = 32 | 2.5 pC | 3.11 pC | tt, 10 uA | extracted core | missed, out of reach |
 | Double layer's charge at the first integration clock, 1 uA, M = 4 | 1 pC | 0.75 pC | tt, 1 uA | extracted core | met |
 | Double layer's charge at the first integration clock, 100 nA, M = 1 | 0.25 pC | 0.18 pC | ff_hot, 100 nA | extracted core | met |
