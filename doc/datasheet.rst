@@ -320,7 +320,7 @@ controller through the kit's OpenROAD flow for sky130hd.
      - schematic
    * - Drift of the held auto-zero correction at WE while awake
      - 1 mV/s
-     - 0.070 mV/s
+     - 0.104 mV/s
      - ff_hot
      - schematic
    * - WE against VWE at 10 uA with the held correction where its leakage takes it, OTA2's
@@ -419,21 +419,21 @@ after a wake. The transient figures in the results table do not include noise.
 **While awake**, OTA2's correction is held as the difference of two matched nodes, the
 storage capacitor and a reference beside it, whose junctions leak alike and walk up together.
 In runs of 100 s awake at 70 C (ff, ss and tt transistors) the correction moved WE by under
-0.25 mV for 25 to 30 s; then, as the nulling pair's tail left saturation, WE settled within
-about 15 s at OTA2's own offset, which is 0.72 mV sigma and read at most 1.2 mV in sixteen
+0.25 mV for the first 10 s; then, as the nulling pair's tail left saturation, WE settled by
+20 to 25 s at OTA2's own offset, which is 0.72 mV sigma and read at most 1.21 mV in sixteen
 mismatch copies at ff_hot. At 27 C the junctions leak about a hundredth as much, so by the
-same figures the walk takes about an hour (not simulated). However long the channel stays
-awake, WE stays within 5 mV of VWE: with both held nodes at the end of their walk and OTA2's
-offset forced to +2 and -2 mV, WE reads at most 2.05 mV at every corner (we_held_at_rail).
-The one-second drift row reads 0.070 mV/s at ff_hot; a run at ss_cold with OTA2's offset
-forced to 2 mV drifted 1.81 mV/s over its first second, and is listed as open. Every wake
-zeroes the correction again. An offset of WE also draws current through the sensor's own
-resistance, 10 nA per mV in the Randles cell of the benches (100 kOhm), so a 100 nA reading
-moves by about 0.7% a second at ff_hot at the one-second drift, and by 7% for OTA2's 0.72 mV
-sigma once the correction has gone. A host that reads low currents hot should therefore
-pulse PD at least every 20 s, which costs the frame in progress and the 16.7 us wake. These
-figures come from the runs in the design note "Conveyor: a held correction that leaks to a
-rail" and the clean-clone CI run of CIRUN.
+same figures the walk takes about half an hour (not simulated). However long the channel
+stays awake, WE stays within 5 mV of VWE: with both held nodes at the end of their walk and
+OTA2's offset forced to +2 and -2 mV, WE reads at most 2.05 mV at every corner
+(we_held_at_rail). The one-second drift row reads 0.104 mV/s at ff_hot; a run at ss_cold with
+OTA2's offset forced to 2 mV drifted 1.81 mV/s over its first second, and is listed as open.
+Every wake zeroes the correction again. An offset of WE also draws current through the
+sensor's own resistance, 10 nA per mV in the Randles cell of the benches (100 kOhm), so a
+100 nA reading moves by about 1.0% a second at ff_hot at the one-second drift, and by 7% for
+OTA2's 0.72 mV sigma once the correction has gone. A host that reads low currents hot should
+therefore pulse PD at least every 10 s, which costs the frame in progress and the 16.7 us
+wake. These figures come from the runs in the design note "Conveyor: a held correction that
+leaks to a rail" and the clean-clone CI run of CIRUN.
 
 **Open rows.** These stand in signoff/pending with their best figures:
 
@@ -465,5 +465,5 @@ rail" and the clean-clone CI run of CIRUN.
      - 9.25 us, with 3.8 uV left at WE against 20 uV
    * - A 100 nA reading while awake, through the held correction's drift (no row holds it)
      - none
-     - about 0.7% a second at ff_hot, in the benches' Randles cell, and 7% for each 0.72 mV of
-       OTA2's offset once the correction has gone (after about 30 s at 70 C)
+     - about 1.0% a second at ff_hot, in the benches' Randles cell, and 7% for each 0.72 mV of
+       OTA2's offset once the correction has gone (after about 20 s at 70 C)

@@ -245,11 +245,11 @@ runs, R15 to R21 from that reading.
      - Found while the datasheet was written: the drift budget of the held correction (1 mV/s
        at WE) counted only the current through the double layer. An offset of WE also drives
        current through the sensor's own resistance, 10 nA per mV in the Randles cell, so at
-       the 0.070 mV/s measured at ff_hot a 100 nA reading moves about 0.7% a second awake,
-       and by 7% for each 0.72 mV of OTA2's offset once the correction has gone (about 30 s
+       the 0.104 mV/s measured at ff_hot a 100 nA reading moves about 1.0% a second awake,
+       and by 7% for each 0.72 mV of OTA2's offset once the correction has gone (about 20 s
        at 70 C).
      - costs the host
-     - None in this design. The datasheet tells the host to pulse PD at least every 20 s when
+     - None in this design. The datasheet tells the host to pulse PD at least every 10 s when
        it reads low currents hot, and the item stands in signoff/pending.
      - ota2_drift (one second at ff_hot only); signoff/pending (drift_low_current).
 

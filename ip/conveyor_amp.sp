@@ -142,22 +142,31 @@ xcaz CAZ VWE sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 xcs CAZ ZERO VWE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * nulling reference NGR, held on VWE with the correction and left floating beside it
-* Once AZ_N rises, NG and NGR have no DC path and their junctions leak. NGR carries the
-* same switches, capacitor and leak device as NG, so both walk together and the
-* difference, the correction, stays. Its own kT/C (17 uV) is under 1 uV at WE.
+* Once AZ_N rises, NG and NGR have no DC path and their junctions leak. NGR carries as many
+* NMOS diffusions of the same size as NG and CAZ do (four), the same capacitor and the same
+* leak device, so both walk together and the difference, the correction, stays. Its own
+* kT/C (17 uV) is under 1 uV at WE.
 xr2 NGR AZ VWE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrs NGR ZERO VWE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcazr NGR VWE sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 
+* half-size dummy on NGR, which takes back the charge xr2 leaves there as it opens. NG's
+* switch xh2 sits in the tee and leaves little on NG; without the dummy, xr2's charge moved
+* the held correction by about 2 uV at WE, and 0.2 pC more reached the double layer.
+* xcd, off, gives CAZ the dummy's two diffusions, so that the leakage stays matched.
+xrdm NGR AZ_N NGR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcd CAZ VSS CAZ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * leak devices, P+ diffusions in an N-well on AVDD (gate, source and drain on the node, so
-* junctions only), W = 4 for about four times the leakage of the node's NMOS junctions at
-* every corner, so that both nodes walk up, about 30 mV/s at ff_hot. Walking down, the
-* nulling pair's gates would reach its drains' level (F1 and F2, near 0.6 V), and the pair
-* in triode would short F1 to F2. Walking up, it stays in saturation until its tail leaves
-* it and then steers less and less, so a correction held however long the channel stays
-* awake ends at none, and WE at OTA2's raw offset.
-xlk NG NG NG AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlkr NGR NGR NGR AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* junctions only), W = 8 for about four times the leakage of the four NMOS diffusions on each
+* node at every corner, so that both nodes walk up, about 60 mV/s at ff_hot. They sit on
+* CAZ, behind the zero resistor, so that NG's own capacitance at the hold stays as it was.
+* Walking down, the nulling pair's gates would reach its drains' level (F1 and F2, near
+* 0.6 V), and the pair in triode would short F1 to F2. Walking up, it stays in saturation
+* until its tail leaves it and then steers less and less, so a correction held however
+* long the channel stays awake ends at none, and WE at OTA2's raw offset.
+xlk CAZ CAZ CAZ AVDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlkr NGR NGR NGR AVDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output switch, closed once the correction is held
 xson OUT AZ_N GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

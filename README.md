@@ -147,7 +147,7 @@ The project's own rows hold the blocks to the error budget:
 | Offset left at WE after auto-zero, OTA2's offset forced to +2 and -2 mV | 20 uV | 3.22 uV | tt | schematic | met |
 | OTA2's output against the park voltage as the correction is held | 25 mV | 5.25 mV | ss_cold | schematic | met |
 | PD falling to a zero settled within 5 uV | 9 us | 8.96 us | ss_cold | schematic | met |
-| Drift of the held correction at WE over a second awake | 1 mV/s | 0.070 mV/s | ff_hot | schematic | met |
+| Drift of the held correction at WE over a second awake | 1 mV/s | 0.104 mV/s | ff_hot | schematic | met |
 | WE against VWE at 10 uA with the held correction where its leakage takes it, OTA2's offset forced to +2 and -2 mV | 5 mV | 2.05 mV | ss_cold | schematic | met |
 | Wake time with the storage node preset to either rail, 100 nA | 20 us | 16.7 us | tt | extracted core | met |
 | Wake time after a PD pulse shorter than a clock, 100 nA | 20 us | 16.7 us | tt | extracted core | met |
@@ -166,7 +166,7 @@ The charge at 10 uA misses its budget of 2.5 pC by about 0.6 pC. In power-down t
 
 Outside CI, every block bench ran once at the crossings that the specification's ranges allow (slow and fast transistors, hot, at 1.7 V, passives against transistors, and AVDD 0.2 V above and below DVDD), on commit d450300, and the blocks that this change altered (bias, integrator and the reset margin behind them, and OTA2's zero on the new bias) ran again at the four process crossings on commit 0a6d7dc (design note "Crossings of the specification's range"). No block stopped working. Every row held except OTA2's zero time at slow transistors, 0 C, 1.7 V and low passives, which reads 9.25 us against 9 us on the new bias (9.47 us on commit d450300) while the offset left at the earliest hold stays at 3.8 uV. The reset margin lies between 9.3 and 11.6 mV at every crossing, so the first decision stays known.
 
-The open items, each with its reason, are in signoff/pending: the rows above that stand as out of reach, the noise and the frozen sample against their budgets, the zero time at the cold crossing, the drift of the held correction, which at ff_hot moves a 100 nA reading about 0.7% a second through the sensor's own resistance and, once the correction has gone after about 30 s awake at 70 C, leaves WE at OTA2's own offset (within 5 mV however long the channel stays awake; datasheet, "While awake"), and the drift that blk_ota2 shows at ss_cold with a forced offset. The whole-channel wake runs with OTA2's offset forced, which the design review asked for, ran outside CI on an earlier commit and are recorded in the design note "Wake runs with OTA2's offset forced". The datasheet (doc/datasheet.rst) gives the macro's figures for a user.
+The open items, each with its reason, are in signoff/pending: the rows above that stand as out of reach, the noise and the frozen sample against their budgets, the zero time at the cold crossing, the drift of the held correction, which at ff_hot moves a 100 nA reading about 1.0% a second through the sensor's own resistance and, once the correction has gone after about 20 s awake at 70 C, leaves WE at OTA2's own offset (within 5 mV however long the channel stays awake; datasheet, "While awake"), and the drift that blk_ota2 shows at ss_cold with a forced offset. The whole-channel wake runs with OTA2's offset forced, which the design review asked for, ran outside CI on an earlier commit and are recorded in the design note "Wake runs with OTA2's offset forced". The datasheet (doc/datasheet.rst) gives the macro's figures for a user.
 
 ## Using it
 

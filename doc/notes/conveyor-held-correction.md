@@ -24,18 +24,26 @@ The nulling pair's second gate moved from VWE to NGR, a second held node with th
 
 ## Fix: both nodes walk up
 
-Each node also carries a P+ diffusion in an N-well on AVDD: a pfet_01v8 of W = 4, L = 0.5 with its gate, source and drain on the node (junctions only). By the kit's models at the operating point (gmin 1e-18), one 0.42/0.5 NMOS drain junction on the node draws 0.65, 0.017 and 71 fA at tt, ss_cold and ff_hot, and the W = 4 device supplies 5.1, 0.13 and 603 fA, about four times the node's two NMOS junctions at each corner, so both nodes walk up together (0.46 pA net at ff_hot, about 30 mV/s). Walking up, the nulling pair stays in saturation until its tail (xtn) leaves it, and then steers less and less until it carries nothing: the correction ends at none and WE at OTA2's raw offset. A gate, source and drain on one node leave only the junctions; the same device with its gate on AVDD added gate-induced leakage of several hundred fA at 0.05 V.
+Each node also carries a P+ diffusion in an N-well on AVDD: a pfet_01v8 with its gate, source and drain on the node (junctions only); the same device with its gate on AVDD added gate-induced leakage of several hundred fA at 0.05 V. By the kit's models at the operating point (gmin 1e-18, 0.55 V), one 0.42 um NMOS diffusion on a node draws 0.65, 0.017 and 71 fA at tt, ss_cold and ff_hot, and a W = 4 device supplies 5.1, 0.13 and 603 fA, a W = 8 device 9.6, 0.24 and 1131 fA. Walking up, the nulling pair stays in saturation until its tail (xtn) leaves it, and then steers less and less until it carries nothing: the correction ends at none and WE at OTA2's raw offset.
 
-Runs of this change (`signoff sim`, schematic of OTA2 with the extracted core):
+The first version of this fix (W = 4 on NG and on NGR) met every row of blk_ota2, but its clean-clone CI run (commit 1798097) failed handover_charge_100n at ss_cold (0.280 pC against 0.25; 0.131 on commit 1af6fa7) and moved the other charge rows the same way (1 uA 0.93 pC from 0.75, 10 uA 3.28 pC from 3.11; 100 nA conversion 0.66% from 0.27% at ss_cold). The cause was xr2's channel charge as AZ falls: it lands on NGR's 15 pF, while NG's switch xh2 sits in the tee and leaves little on NG, so the held correction moved by about 2 uV at WE at every corner (blk_ota2's residual at tt: -1.17 and +0.33 uV against -3.22 and -1.76 on commit 1af6fa7). A zero resistor in front of NGR as in front of CAZ did not change it (0.288 pC at ss_cold). Bisecting with blk_ota2 at tt: with NGR tied to VWE through 1 ohm, 0.9 uV of the shift was left, and moving the leak device from NG to CAZ, behind the zero resistor, took it away; a dummy on NGR took the rest.
+
+So the circuit now has:
+- a half-size dummy xrdm on NGR (0.42/0.25, source and drain on NGR, gate on AZ_N), which takes back xr2's charge;
+- xcd, an off 0.42/0.25 device on CAZ (gate on VSS), so that CAZ and NGR each carry four NMOS diffusions of the same size (0.14, 0.003 and 0.28 pA at tt, ss_cold and ff_hot);
+- the leak devices at W = 8 (3.5 to 4 times the four diffusions at every corner, about 60 mV/s up at ff_hot), the storage side's on CAZ behind the zero resistor, so that NG's own capacitance at the hold is as before.
+
+With these, blk_ota2's residuals are within 0.4 uV of commit 1af6fa7's at tt, ss_cold and ff_hot, and the convert bench (scratch configuration, range rule) gives the double layer's charge at the first integration clock as 0.100, -0.151 and 0.162 pC at 100 nA (0.112, -0.131 and 0.181 before), -0.786, -0.763 and -0.568 pC at 1 uA, and -3.14, -2.67 and -2.98 pC at 10 uA (tt, ss_cold, ff_hot).
+
+Runs of the circuit as committed (`signoff sim`, schematic of OTA2 with the extracted core):
 
 - we_held_at_rail's bench, both nodes at AVDD, at tt, ss_cold and ff_hot, each at 1.7 and 1.9 V and at 0 and 70 C (twelve points): 1.98 to 2.05 mV, the forced offset itself.
-- Eight mismatch samples at ff_hot with no forced offset (sixteen copies): at most 1.20 mV.
-- The same bench with both nodes at VSS: up to 4.96 mV at ff_hot (above), which the leak devices keep the nodes away from.
-- A run of 100 s awake with the junctions alone moving the nodes (gmin 1e-15, forced +-2 mV): at ff_hot NG and NGR walk from 0.55 and 0.50 V to 1.889 V, WE stays within 0.25 mV of its zeroed value for 30 s and then settles at the forced offset within 15 s (-1.98 and +2.02 mV); the largest |WE - VWE| over the run is 2.02 mV. ff at 1.7 V and 70 C, ss at 1.7 V and 70 C, and tt at 1.9 V and 70 C end the same way (largest 2.01, 2.02 and 2.01 mV; both nodes end 11 mV under AVDD).
-- ota2_drift at ff_hot: 0.070 mV/s (0.42 before). At ss_cold the one-second run still reads 1.81 mV/s with +2 mV forced, as before the change, so that drift is not the storage node's leakage (listed as drift_ss_cold).
-- Unchanged within the runs' precision: OTA2's residual, park step and zero time at the three corners (zero time 8.97 us at ss_cold, 9.22 us at the cold crossing ss_cold_rc_low against 9.23 before), conveyor_stability (59.27 deg worst), the frozen sample at 100 nA (36.45, 30.15 and 46.81 uV against 36.42, 30.13 and 46.76; NGR's own kT/C adds under 1 uV at WE), the wake at ff_hot and 10 uA (we_dev 2.63 mV, wake 16.70 us), the conversion at ff_hot, 10 uA, M = 32 (0.29%).
+- Eight mismatch samples at ff_hot with no forced offset (sixteen copies): -1.21 to +1.08 mV.
+- A run of 100 s awake with the junctions alone moving the nodes (gmin 1e-15, forced +-2 mV) at ff_hot, ff at 1.7 V and 70 C, ss at 1.7 V and 70 C and tt at 1.9 V and 70 C: NG and NGR walk up together from 0.55 and 0.50 V; WE stays within 0.25 mV of its zeroed value for the first 10 s, then settles at the forced offset by 20 to 25 s (largest |WE - VWE| over each run 2.02, 2.01, 2.02 and 2.01 mV); both nodes end 12 mV under AVDD.
+- ota2_drift at ff_hot: 0.104 mV/s (0.42 on commit 1af6fa7). At ss_cold the one-second run still reads 1.81 mV/s with +2 mV forced, as before the change, so that drift is not the storage node's leakage (listed as drift_ss_cold).
+- OTA2's residual, park step and zero time at the three corners as before within 0.4 uV, 0.05 mV and 0.01 us (zero time 8.97 us at ss_cold).
 
-Cost: a second 87 um square MIM capacitor, two minimum switches and two leak devices. The whole CI run of the change gives every row's figure.
+The figures of every row are those of the clean-clone CI run named in the README. Cost: a second 87 um square MIM capacitor, four small devices and two leak devices.
 
 ## Benches that hold the correction
 
