@@ -21,7 +21,7 @@ been held for 200 us), and in the noiseless
 transistor runs the first frame after a wake already meets its error limit. The conveyor's
 noise, which those runs cannot show, widens a first frame at 100 nA to 12.1 to 16.2% at
 3 sigma and later frames to 9.4% (the model, below). Every figure comes from the signoff run in
-the clean-clone CI of commit 0a6d7dc unless it names another run.
+the clean-clone CI of commit 6ec4f14 unless it names another run.
 
 The technique follows H. Li, S. Boling and A. J. Mason, "Power Efficient Instrumentation with
 100 fA-Sensitivity and 164 dB-Dynamic Range for Wearable Chronoamperometric Gas Sensor Arrays"
@@ -205,7 +205,7 @@ wide.
    :width: 100%
 
    WE against VWE and the WE pin current through power-down, the wake and the first frame at
-   10 uA and M = 32, tt, from a plot deck (doc/plots/wake_waveform.sp) run on commit 0a6d7dc
+   10 uA and M = 32, tt, from a plot deck (doc/plots/wake_waveform.sp) run on commit 6ec4f14
    by `make datasheet-plots`. Hand-over at 10.7 us, weak tie open at 14.7 us, first
    integration clock at 16.7 us and READY at 531.7 us after PD falls.
 
@@ -240,7 +240,7 @@ clock before.
 Results
 -------
 
-The figures come from the signoff run in the clean-clone CI run of commit 0a6d7dc, at the
+The figures come from the signoff run in the clean-clone CI run of commit 6ec4f14, at the
 specification's corners: tt (1.8 V, 27 C), ss_cold (slow transistors, high passives, 1.7 V,
 0 C) and ff_hot (fast transistors, low passives, 1.9 V, 70 C), with ten fixed-seed mismatch
 samples at tt where stated. "Extracted core" is the whole channel with the conveyor core from
@@ -260,8 +260,8 @@ controller through the kit's OpenROAD flow for sky130hd.
      - Source
    * - Conversion error, 100 nA to 10 uA, M by the range rule
      - 3 %
-     - 0.45 %
-     - ff_hot, 100 nA
+     - 0.40 %
+     - ss_cold, 500 nA
      - extracted core
    * - Conversion error, M = 32, 10 uA, tt
      - 1.5 %
@@ -270,8 +270,8 @@ controller through the kit's OpenROAD flow for sky130hd.
      - extracted core
    * - Conversion error, M = 32, 10 uA, every corner and mismatch
      - 3 %
-     - 0.73 %
-     - tt, sample 6
+     - 0.65 %
+     - tt, sample 2
      - extracted core
    * - Conversion error, M = 4, 1 uA, tt
      - 1.5 %
@@ -280,13 +280,13 @@ controller through the kit's OpenROAD flow for sky130hd.
      - extracted core
    * - Conversion error, M = 4, 1 uA, every corner and mismatch
      - 3 %
-     - 0.73 %
-     - tt, sample 6
+     - 0.58 %
+     - tt, sample 9
      - extracted core
    * - Conversion error, M = 1, 100 nA, every corner
      - 3 %
-     - 0.45 %
-     - ff_hot, 100 nA
+     - 0.40 %
+     - ss_cold, 100 nA
      - extracted core
    * - WE deviation from VWE through power-down, wake and modulation, 10 uA
      - 5 mV
@@ -370,15 +370,15 @@ Conversion error against current
    Conversion error of the model for every M over its range at tt, the worst case of a first
    frame and of later frames at the 99.73rd percentile with the conveyor's noise, the worst case
    without noise, and the transistor frames, all from the signoff run in the clean-clone CI of
-   commit 0a6d7dc (`make datasheet-plots SIGNOFF_RUN=<that run's build/signoff/lagless_amp_adc>`).
+   commit 6ec4f14 (`make datasheet-plots SIGNOFF_RUN=<that run's build/signoff/lagless_amp_adc>`).
 
 What a host should know
 -----------------------
 
 **The first frame after a wake** starts 16.7 us after PD falls. In the noiseless transistor
-runs it meets the error limits above. The wake leaves some charge on the double layer: 2.6 to 3.1 pC
+runs it meets the error limits above. The wake leaves some charge on the double layer: 2.7 to 3.1 pC
 at 10 uA (M = 32), which the windows of the first frame count about 5.8 times against a frame
-of 5120 pC, so about 0.35% of reading, under 0.75 pC at 1 uA and under 0.18 pC at 100 nA. The
+of 5120 pC, so about 0.35% of reading, under 0.79 pC at 1 uA and under 0.17 pC at 100 nA. The
 second frame no longer carries it (0.15% at 10 uA and tt). The electrode stays within 2.64 mV of
 its bias through power-down, the wake and modulation.
 
@@ -433,7 +433,7 @@ sensor's own resistance, 10 nA per mV in the Randles cell of the benches (100 kO
 OTA2's 0.72 mV sigma once the correction has gone. A host that reads low currents hot should
 therefore pulse PD at least every 10 s, which costs the frame in progress and the 16.7 us
 wake. These figures come from the runs in the design note "Conveyor: a held correction that
-leaks to a rail" and the clean-clone CI run of CIRUN.
+leaks to a rail" and the clean-clone CI run of commit 6ec4f14.
 
 **Open rows.** These stand in signoff/pending with their best figures:
 
@@ -450,13 +450,13 @@ leaks to a rail" and the clean-clone CI run of CIRUN.
        1.91%); out of reach after three recorded attempts
    * - Double layer's charge at the first integration clock, 10 uA, M = 32
      - 2.5 pC
-     - 2.57 to 3.11 pC; out of reach after three recorded attempts
+     - 2.67 to 3.14 pC; out of reach after three recorded attempts
    * - Copy of the drawn core, 10 uA, M = 32
      - ±0.1 %
-     - -0.309 % (ss_cold, 10 uA) to +0.259 % (ff_hot, 10 uA); out of reach after three recorded attempts
+     - -0.307 % (ss_cold, 10 uA) to +0.259 % (ff_hot, 10 uA); out of reach after three recorded attempts
    * - Copy of the drawn core over a frame, 100 nA, M = 1
      - ±0.3 %
-     - +0.411 % (ff_hot, 100 nA); out of reach after the same attempts
+     - +0.409 % (ff_hot, 100 nA); out of reach after the same attempts
    * - Conveyor noise and frozen auto-zero sample against the error budget
      - 0.3 % and 6 uV
      - 1.9 to 2.3 % at 100 nA, 1 sigma, and 30 to 47 uV (estimates)

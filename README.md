@@ -4,7 +4,7 @@ lagless-amp-adc is a current-to-digital macro for one amperometric gas-sensor ch
 
     N = 256 * Iin / (M * Iref)
 
-so that Iin = M * Iref * N / 256, with Iref = 350 nA from the system and M = 1, 2, 4, 8, 16 or 32 set on pins. Neither the integrating capacitor nor the clock period enters the result. The channel converts 100 nA to 10 uA and runs from 1.7 to 1.9 V between 0 and 70 C on a 500 kHz clock. It wakes from power-down in time for the host to duty-cycle it: the first integration clock comes 16.7 us after PD falls, and in the noiseless transistor runs the first frame already meets its error bar. With the conveyor's noise, which those runs cannot show, the model puts the first frame after a wake within 12.1 to 16.2% at the 99.73rd percentile (at 100 nA) and later frames within 9.4% (Results below, from the clean-clone CI run of commit 0a6d7dc).
+so that Iin = M * Iref * N / 256, with Iref = 350 nA from the system and M = 1, 2, 4, 8, 16 or 32 set on pins. Neither the integrating capacitor nor the clock period enters the result. The channel converts 100 nA to 10 uA and runs from 1.7 to 1.9 V between 0 and 70 C on a 500 kHz clock. It wakes from power-down in time for the host to duty-cycle it: the first integration clock comes 16.7 us after PD falls, and in the noiseless transistor runs the first frame already meets its error bar. With the conveyor's noise, which those runs cannot show, the model puts the first frame after a wake within 12.1 to 16.2% at the 99.73rd percentile (at 100 nA) and later frames within 9.4% (Results below, from the clean-clone CI run of commit 6ec4f14).
 
 The technique follows H. Li, S. Boling and A. J. Mason, "Power Efficient Instrumentation with 100 fA-Sensitivity and 164 dB-Dynamic Range for Wearable Chronoamperometric Gas Sensor Arrays" (IEEE ISCAS 2015, Sections II and III), and H. Li's dissertation "Compact, Low-Power Microelectronic Instrumentation for Wearable Electrochemical Sensor Arrays in Health Hazard Monitoring" (Michigan State University, 2016, Chapter 4).
 
@@ -85,19 +85,19 @@ A host that samples on rising edges therefore sees READY high once, with N and R
 
 ## Results
 
-The tables come from the signoff runs in the clean-clone CI run of commit 0a6d7dc on this machine (`.ci/run` with an empty HOME, 28 min 13 s in all and 203 CPU-minutes on 8 cores, of which `make check` took 1692 s). The Source column says what each figure was simulated on. "Extracted core" means the whole channel with the conveyor core from its extracted layout (Magic, capacitance only) and the other five analog blocks as sky130 transistors from their SPICE netlists with estimated wire loads, the controller running as its RTL through d_cosim. signoff's own table prints "on the schematic" for these rows, because the other blocks are not drawn. "Schematic" means a block bench on the SPICE netlists, "model" the Python model with its parameters from block runs at the same corner, "RTL" the controller in Icarus, and "routed" the controller after the kit's OpenROAD flow. Mismatch rows take ten fixed-seed samples at tt. The conversion error of a frame is the larger of two, against the mean WE pin current and against the sensor's own current (the pin current less what charges the sensor's double layer), so a charge left on the electrode by the wake shows in it. Transient runs are noiseless, so the conversion rows hold no noise. The model carries it (below).
+The tables come from the signoff runs in the clean-clone CI run of commit 6ec4f14 on this machine (`.ci/run` with an empty HOME, 25 min 9 s in all, of which `make check` took 1508 s; CPU time was not measured). The Source column says what each figure was simulated on. "Extracted core" means the whole channel with the conveyor core from its extracted layout (Magic, capacitance only) and the other five analog blocks as sky130 transistors from their SPICE netlists with estimated wire loads, the controller running as its RTL through d_cosim. signoff's own table prints "on the schematic" for these rows, because the other blocks are not drawn. "Schematic" means a block bench on the SPICE netlists, "model" the Python model with its parameters from block runs at the same corner, "RTL" the controller in Icarus, and "routed" the controller after the kit's OpenROAD flow. Mismatch rows take ten fixed-seed samples at tt. The conversion error of a frame is the larger of two, against the mean WE pin current and against the sensor's own current (the pin current less what charges the sensor's double layer), so a charge left on the electrode by the wake shows in it. Transient runs are noiseless, so the conversion rows hold no noise. The model carries it (below).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Main function at tt, 100 nA to 10 uA | 3 % | 0.37 % | tt, 500 nA | extracted core | met |
-| Main function at every corner, 100 nA to 10 uA | 3 % | 0.45 % | ff_hot, 100 nA | extracted core | met |
+| Main function at every corner, 100 nA to 10 uA | 3 % | 0.40 % | ss_cold, 500 nA | extracted core | met |
 | Conversion error, M = 32, 10 uA, tt | 1.5 % | 0.29 % | tt | extracted core | met |
 | Conversion error, M = 32, 10 uA, every corner | 3 % | 0.29 % | tt, 10 uA | extracted core | met |
-| Conversion error, M = 32, 10 uA, mismatch | 3 % | 0.73 % | tt, sample 6 | extracted core | met |
+| Conversion error, M = 32, 10 uA, mismatch | 3 % | 0.65 % | tt, sample 2 | extracted core | met |
 | Conversion error, M = 4, 1 uA, tt | 1.5 % | 0.18 % | tt | extracted core | met |
 | Conversion error, M = 4, 1 uA, every corner | 3 % | 0.18 % | ss_cold, 1 uA | extracted core | met |
-| Conversion error, M = 4, 1 uA, mismatch | 3 % | 0.73 % | tt, sample 6 | extracted core | met |
-| Conversion error, M = 1, 100 nA, every corner | 3 % | 0.45 % | ff_hot, 100 nA | extracted core | met |
+| Conversion error, M = 4, 1 uA, mismatch | 3 % | 0.58 % | tt, sample 9 | extracted core | met |
+| Conversion error, M = 1, 100 nA, every corner | 3 % | 0.40 % | ss_cold, 100 nA | extracted core | met |
 | WE deviation through power-down, wake and modulation, 10 uA | 5 mV | 2.64 mV | ff_hot, 10 uA | extracted core | met |
 | Wake time to the first frame within its error bar, 100 nA, 1 uA, 10 uA | 20 us | 16.7 us | every corner and current | extracted core | met |
 | AVDD current in power-down | 100 nA | 15.9 nA | ff_hot, 10 uA | extracted core | met |
@@ -114,7 +114,7 @@ The tables come from the signoff runs in the clean-clone CI run of commit 0a6d7d
 | Stretch: conversion error at M = 32, 10 uA, every corner | 1.5 % | 0.29 % | tt, 10 uA | extracted core | met |
 | Stretch: wake time | 5 us | 16.7 us | every corner | extracted core | missed |
 
-N counts the comparator's decisions at the ends of the 256 clocks (Frame timing), and the reset leaves VOUT 9.3 to 10.5 mV above the trip point at the three corners, half an LSB, so the count's quantisation error is centred. The first 100 nA frame reads 0.45 % at worst, where a count is 1.37%.
+N counts the comparator's decisions at the ends of the 256 clocks (Frame timing), and the reset leaves VOUT 9.3 to 10.5 mV above the trip point at the three corners, half an LSB, so the count's quantisation error is centred. The first 100 nA frame reads 0.40 % at worst, where a count is 1.37%.
 
 ### The model
 
@@ -141,21 +141,21 @@ The project's own rows hold the blocks to the error budget:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Copy of the drawn core with its switches, 10 uA, M = 32 | ±0.1 % | -0.309 % | ss_cold, 10 uA | extracted | missed, out of reach |
-| Copy of the drawn core with its switches over a frame, 100 nA, M = 1 | ±0.3 % | +0.411 % | ff_hot, 100 nA | extracted | missed, out of reach |
+| Copy of the drawn core with its switches, 10 uA, M = 32 | ±0.1 % | -0.307 % | ss_cold, 10 uA | extracted | missed, out of reach |
+| Copy of the drawn core with its switches over a frame, 100 nA, M = 1 | ±0.3 % | +0.409 % | ff_hot, 100 nA | extracted | missed, out of reach |
 | Reference copy against IREF, SUM at VCM ±0.15 V | ±0.2 % | +0.013 % | ff_hot | schematic | met |
-| Offset left at WE after auto-zero, OTA2's offset forced to +2 and -2 mV | 20 uV | 3.22 uV | tt | schematic | met |
-| OTA2's output against the park voltage as the correction is held | 25 mV | 5.25 mV | ss_cold | schematic | met |
-| PD falling to a zero settled within 5 uV | 9 us | 8.96 us | ss_cold | schematic | met |
+| Offset left at WE after auto-zero, OTA2's offset forced to +2 and -2 mV | 20 uV | 2.89 uV | tt | schematic | met |
+| OTA2's output against the park voltage as the correction is held | 25 mV | 5.20 mV | ss_cold | schematic | met |
+| PD falling to a zero settled within 5 uV | 9 us | 8.97 us | ss_cold | schematic | met |
 | Drift of the held correction at WE over a second awake | 1 mV/s | 0.104 mV/s | ff_hot | schematic | met |
 | WE against VWE at 10 uA with the held correction where its leakage takes it, OTA2's offset forced to +2 and -2 mV | 5 mV | 2.05 mV | ss_cold | schematic | met |
 | Wake time with the storage node preset to either rail, 100 nA | 20 us | 16.7 us | tt | extracted core | met |
 | Wake time after a PD pulse shorter than a clock, 100 nA | 20 us | 16.7 us | tt | extracted core | met |
 | Error of the second frame after a wake, 10 uA, M = 32 | 1.5 % | 0.15 % | tt | extracted core | met |
 | Wake time after power-up, PD high through the supply ramp and 198.3 us after, 10 uA, M = 32 | 20 us | 16.7 us | every corner | extracted core | met |
-| Double layer's charge at the first integration clock, 10 uA, M = 32 | 2.5 pC | 3.11 pC | tt, 10 uA | extracted core | missed, out of reach |
-| Double layer's charge at the first integration clock, 1 uA, M = 4 | 1 pC | 0.75 pC | tt, 1 uA | extracted core | met |
-| Double layer's charge at the first integration clock, 100 nA, M = 1 | 0.25 pC | 0.18 pC | ff_hot, 100 nA | extracted core | met |
+| Double layer's charge at the first integration clock, 10 uA, M = 32 | 2.5 pC | 3.14 pC | tt, 10 uA | extracted core | missed, out of reach |
+| Double layer's charge at the first integration clock, 1 uA, M = 4 | 1 pC | 0.79 pC | tt, 1 uA | extracted core | met |
+| Double layer's charge at the first integration clock, 100 nA, M = 1 | 0.25 pC | 0.16 pC | ff_hot, 100 nA | extracted core | met |
 | AVDD current with RESET_N low and PD low | 100 nA | 15.8 nA | ff_hot, 10 uA | extracted core | met |
 | Model against transistors, M = 4, 1 uA | 1 % | 0.55 % | ss_cold | model and extracted core | met |
 | Model against transistors, M = 1, 100 nA | 1 % | 0.00 % | every corner | model and extracted core | met |
@@ -164,7 +164,7 @@ The conveyor core's configuration (signoff/conveyor_core.toml) found no DRC viol
 
 The charge at 10 uA misses its budget of 2.5 pC by about 0.6 pC. In power-down the strong tie carries the whole sensor current into the VWE line, and the 10 ohm of tie and line leave about 2.7 pC on the double layer at the first integration clock whatever Mf's park does, so the row stands as out of reach after three recorded attempts (design notes "Hand-over charge at 10 uA", first to third attempt). The conversion rows are met with it, because the windows of a 10 uA frame count 3 pC about 5.8 times against 5120 pC (0.35%).
 
-Outside CI, every block bench ran once at the crossings that the specification's ranges allow (slow and fast transistors, hot, at 1.7 V, passives against transistors, and AVDD 0.2 V above and below DVDD), on commit d450300, and the blocks that this change altered (bias, integrator and the reset margin behind them, and OTA2's zero on the new bias) ran again at the four process crossings on commit 0a6d7dc (design note "Crossings of the specification's range"). No block stopped working. Every row held except OTA2's zero time at slow transistors, 0 C, 1.7 V and low passives, which reads 9.25 us against 9 us on the new bias (9.47 us on commit d450300) while the offset left at the earliest hold stays at 3.8 uV. The reset margin lies between 9.3 and 11.6 mV at every crossing, so the first decision stays known.
+Outside CI, every block bench ran once at the crossings that the specification's ranges allow (slow and fast transistors, hot, at 1.7 V, passives against transistors, and AVDD 0.2 V above and below DVDD), on commit d450300, and the blocks that this change altered (bias, integrator and the reset margin behind them, and OTA2's zero on the new bias) ran again at the four process crossings on commit 0a6d7dc (design note "Crossings of the specification's range"). No block stopped working. Every row held except OTA2's zero time at slow transistors, 0 C, 1.7 V and low passives, which reads 9.25 us against 9 us on the new bias (9.47 us on commit d450300) while the offset left at the earliest hold stays at 3.8 uV. The reset margin lies between 9.3 and 11.6 mV at every crossing, so the first decision stays known. OTA2 with its held reference (commit 6ec4f14) ran we_held_at_rail's bench at tt, ss and ff transistors, each at 1.7 and 1.9 V and at 0 and 70 C (1.98 to 2.05 mV), and its zero at the cold crossing (9.23 us, as on commit 1af6fa7), in the design note "Conveyor: a held correction that leaks to a rail".
 
 The open items, each with its reason, are in signoff/pending: the rows above that stand as out of reach, the noise and the frozen sample against their budgets, the zero time at the cold crossing, the drift of the held correction, which at ff_hot moves a 100 nA reading about 1.0% a second through the sensor's own resistance and, once the correction has gone after about 20 s awake at 70 C, leaves WE at OTA2's own offset (within 5 mV however long the channel stays awake; datasheet, "While awake"), and the drift that blk_ota2 shows at ss_cold with a forced offset. The whole-channel wake runs with OTA2's offset forced, which the design review asked for, ran outside CI on an earlier commit and are recorded in the design note "Wake runs with OTA2's offset forced". The datasheet (doc/datasheet.rst) gives the macro's figures for a user.
 

@@ -42,6 +42,7 @@ Runs of the circuit as committed (`signoff sim`, schematic of OTA2 with the extr
 - A run of 100 s awake with the junctions alone moving the nodes (gmin 1e-15, forced +-2 mV) at ff_hot, ff at 1.7 V and 70 C, ss at 1.7 V and 70 C and tt at 1.9 V and 70 C: NG and NGR walk up together from 0.55 and 0.50 V; WE stays within 0.25 mV of its zeroed value for the first 10 s, then settles at the forced offset by 20 to 25 s (largest |WE - VWE| over each run 2.02, 2.01, 2.02 and 2.01 mV); both nodes end 12 mV under AVDD.
 - ota2_drift at ff_hot: 0.104 mV/s (0.42 on commit 1af6fa7). At ss_cold the one-second run still reads 1.81 mV/s with +2 mV forced, as before the change, so that drift is not the storage node's leakage (listed as drift_ss_cold).
 - OTA2's residual, park step and zero time at the three corners as before within 0.4 uV, 0.05 mV and 0.01 us (zero time 8.97 us at ss_cold).
+- OTA2's zero at the cold crossing (ss, 1.7 V, 0 C, low passives, thold = 40u): 9.23 us (9.23 us on commit 1af6fa7 in the same scratch configuration).
 
 The figures of every row are those of the clean-clone CI run named in the README. Cost: a second 87 um square MIM capacitor, four small devices and two leak devices.
 
