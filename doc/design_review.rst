@@ -421,8 +421,8 @@ built yet, so the cases that they answer are not covered yet.
      - model_range (first frames) and worst_later_err_pct (later frames); the model bench's
        run time in CI.
    * - R42
-     - The NREF filter charges from IREF alone and BIAS_HOLD cuts it off at PD falling, so a
-       wake soon after power-up ran its first frame on low biases (8 to 11% at tt).
+     - The NREF filter charges from IREF alone, so a wake soon after power-up ran its first
+       frame on low biases (8 to 11% at tt).
      - costs the host
-     - PD or RESET_N held through the supply ramp and 200 us after, in the documents.
-     - wake_after_powerup (every corner).
+     - PD or RESET_N held 200 us after the supplies rise.
+     - wake_after_powerup.
