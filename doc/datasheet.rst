@@ -422,7 +422,7 @@ In runs of 100 s awake at 70 C (ff, ss and tt transistors) the correction moved 
 0.25 mV for the first 10 s; then, as the nulling pair's tail left saturation, WE settled by
 20 to 25 s at OTA2's own offset, which is 0.72 mV sigma and read at most 1.21 mV in sixteen
 mismatch copies at ff_hot. At 27 C the junctions leak about a hundredth as much, so by the
-same figures the walk takes about half an hour (not simulated). However long the channel
+same figures the walk takes about 45 minutes (not simulated). However long the channel
 stays awake, WE stays within 5 mV of VWE: with both held nodes at the end of their walk and
 OTA2's offset forced to +2 and -2 mV, WE reads at most 2.05 mV at every corner
 (we_held_at_rail). The one-second drift row reads 0.104 mV/s at ff_hot; a run at ss_cold with
