@@ -38,9 +38,9 @@ wake: power-down with current flowing, wake, one or two frames, the next cut sho
 
 * OTA2's storage node and nulling reference at the start: storage_rail 0 or 1 presets both
 * to VSS or AVDD. Left at -1 they start on VWE, which is where the power-down shorts hold
-* them anyway, or at zero with every other node in a power-up run. The preset fights the shorts while the operating point is solved, which
-* leaves the sensor's double layer a few hundred microvolts off, so those runs power down
-* for longer (t_pd_fall).
+* them anyway, or at zero with every other node in a power-up run. The preset fights the
+* shorts while the operating point is solved, which leaves the sensor's double layer a few
+* hundred microvolts off, so those runs power down for longer (t_pd_fall).
 .param storage_rail=-1
 .ic v(xdut.xch.xamp.xota.caz)={storage_rail >= 0 ? storage_rail*vdd : ramp > 0 ? 0 : 0.5}
 + v(xdut.xch.xamp.xota.ngr)={storage_rail >= 0 ? storage_rail*vdd : ramp > 0 ? 0 : 0.5}

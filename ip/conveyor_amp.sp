@@ -133,7 +133,7 @@ xh2 HM AZ NG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 
 xh3 HM AZ_N VWE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * storage: 15 pF (tt) on VWE behind a 70 kohm zero resistor
-* The resistor puts the zero of the auto-zero loop near 1.5e6 rad/s, below its
+* The resistor puts the zero of the auto-zero loop near 1e6 rad/s, below its
 * crossover.
 xrz NG CAZ VSS sky130_fd_pr__res_high_po_0p35 l=72
 xcaz CAZ VWE sky130_fd_pr__cap_mim_m3_1 w=87 l=87
